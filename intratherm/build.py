@@ -1,0 +1,55 @@
+"""Write the GDS view of every cell: `python -m intratherm.build [--out DIR] [CELL ...]`.
+
+A cell is generated whole before its file is written, so a bad parameter leaves no file.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+from typing import Callable
+
+import gdstk
+
+from . import tech
+from .primitives.pnp import pnp_array
+
+GENERATORS: dict[str, Callable[[], gdstk.Cell]] = {
+    "pnp_array": pnp_array,
+}
+
+
+def write_gds(top: gdstk.Cell, path: Path) -> Path:
+    lib = gdstk.Library(name=top.name, unit=1e-6, precision=tech.DBU * 1e-6)
+    lib.add(top, *top.dependencies(True))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".gds.part")
+    lib.write_gds(tmp)
+    tmp.replace(path)
+    return path
+
+
+def build(names: list[str], out: Path) -> list[Path]:
+    tech.kit_root()
+    unknown = [n for n in names if n not in GENERATORS]
+    if unknown:
+        raise KeyError(f"no generator for {', '.join(unknown)}; known: {', '.join(GENERATORS)}")
+    return [write_gds(GENERATORS[name](), out / f"{name}.gds") for name in names]
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--out", type=Path, default=Path("build/gds"))
+    args = parser.parse_args(argv)
+    try:
+        for path in build(args.cells or list(GENERATORS), args.out):
+            print(f"wrote {path}")
+    except (KeyError, ValueError, tech.KitError) as err:
+        print(f"build: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

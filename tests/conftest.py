@@ -1,0 +1,40 @@
+"""Shared fixtures: GDS views built into a temporary folder, read back with klayout.db."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from intratherm import tech
+from intratherm.build import write_gds
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def region(layout: kdb.Layout, top: kdb.Cell, layer: tech.Layer) -> kdb.Region:
+    index = layout.find_layer(layer.layer, layer.datatype)
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(top.begin_shapes_rec(index)).merged()
+
+
+def labels(layout: kdb.Layout, top: kdb.Cell, layer: tech.Layer) -> dict[str, kdb.DPoint]:
+    """Text labels of the top cell alone (sign-off keeps only those)."""
+    index = layout.find_layer(layer.layer, layer.datatype)
+    found = {}
+    if index is not None:
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = shape.text_dpos
+    return found
+
+
+@pytest.fixture(scope="session")
+def array_layout(tmp_path_factory):
+    from intratherm.primitives.pnp import pnp_array
+
+    path = write_gds(pnp_array(), tmp_path_factory.mktemp("gds") / "pnp_array.gds")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell(), path
