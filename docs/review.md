@@ -1,0 +1,41 @@
+# Review table
+
+One row per finding of the design review of the plan (*intra-therm: design review of the
+plan*, the table of findings DR-1 to DR-11), and of the second review of the plan: the
+test or run that shows the finding handled, and its result. A finding whose part is not
+built yet says which step brings its test; its part stands in `signoff/pending`.
+
+## Design review of the plan
+
+| # | finding | test or run that shows it handled | result |
+|---|---|---|---|
+| DR-1 | heater corner window is narrow (ss reaches 20.93 Ω at 1 µm width) | heater bench at tt/ss/ff on the drawn heater; a pytest of the hand value rsh·squares/(w − dw) against the bench within 2 % | not built: arrives with the heater (release 1, step 3) |
+| DR-2 | the heater must carry its 0.2 A pulse | a datasheet hand thermal estimate; a pytest that the drawn heater's metal-2 area and width meet the rule | not built: arrives with the heater (release 1, step 3) |
+| DR-3 | ngspice drops res_xhigh_po's temperature coefficient | a pytest simulating res_xhigh_po at −40/27/125 °C against the model card's tc1/tc2, kept as an expected failure and listed below; a datasheet side run with Rb's TC written explicitly | not built: arrives with the benches (release 1, step 2) |
+| DR-4 | the supply row cannot catch a shorted Rb segment at natural currents | two fault entries (supply row: expected miss with its numbers; the operating-point goal `supply.iu_ua`) | not built: arrives with the front-end top layout (release 1, step 6) |
+| DR-5 | a dead core passes the supply row | supply bench printing `iu_ua` under an own goal window; startup bench (ramps of 1 µs and 1 ms at ss/−40 °C and ff/125 °C); no `.nodeset` or `.ic` on the loop | not built: arrives with the benches (release 1, step 2) and `bias_amp` (step 4) |
+| DR-6 | the mis-sized PNP of the spread fault can crash or stay inert | the skipped-rotation fault with a W0p68L0p68 unit in the BJT that is "1" in three of the five remaining states; the design's σ_ε written beside the expected σ/mean | not built: arrives with the sequencer (release 2). The unit generator already refuses any emitter without a model (`test_a_device_without_a_model_raises`) |
+| DR-7 | μ → α/X may crash the fit instead of failing a test | the μ fault and a calibration test that asserts on the residual and treats non-convergence as a failure | not built: arrives with the calibration model (release 2) |
+| DR-8 | CI order and `make` target | `make` builds only; `make signoff` builds then signs off both configurations; `.ci/run` runs `make signoff`, then `make test`, then prints `signoff/pending` | done in release 1, step 1: `.ci/run` on a clean clone (see the sign-off timing in the build record) |
+| DR-9 | SRAM rows invisible until release 3 | `signoff/sram.toml` exists from step 1 with every cell listed without a layout; CI prints its open rows | done in release 1, step 1: `signoff run signoff/sram.toml` is SIGNOFF OPEN under `sram:spec:*` and `sram:goals:*` |
+| DR-10 | CI budget undercounted | a timed whole run with a per-item table in the build record, renewed when a bench is added | started in release 1, step 1 (layout-only items); the bench items arrive with step 2 |
+| DR-11 | res_xhigh_po extracts only at five widths; the op-amp's inputs sit at 0.45–0.86 V | `signoff extract` of `rb_segments`; the op-amp's DC bench at 1.62 V/−40 °C and 1.98 V/125 °C | not built: arrives with `rb_segments` (step 3) and `bias_amp` (step 4) |
+
+## Second review of the plan
+
+The cases were found by reading the plan; both concern parts not built yet, so no
+simulation of our own circuit could show them today. Each rule is written where the part
+will be built, and the case stands in `signoff/pending`.
+
+| case | what it says, in short | where the rule now stands | status |
+|---|---|---|---|
+| 1 | The memory's two rows run without mismatch, so an array whose sense amplifier offset (σ ≈ 20 mV against 50 mV of bit-line split) or whose cells misread, disturb on read or fail to write would pass both. For 16 columns a 1.2 % per-column miss is ≈ 18 % of chips. | three own goals in the memory's configuration, each a mean/σ margin from a fixed-seed Monte Carlo at tt, sf and fs, held at 4.5 σ (a chip with 128 cells and 16 sense amplifiers good in 99.9 % of cases needs p ≤ 7.8·10⁻⁶ per cell): `sense.offset_margin_sigma`, `read.disturb_margin_sigma`, `write.margin_sigma`; the rule is also in the pending row of the SRAM cells | not built yet: open under `sram:goals:*` |
+| 2 | DEM averages the six unit sources against each other but not their mean against the mirror reference, nor the op-amp's offset. Under the heater, a 2 K difference between reference and outputs shifts the unit current by ≈ 3 % and VBE by ≈ 0.9 mV (≈ 0.28 °C); calibration stores it at the hot point, and it extrapolates to ≈ 0.46 °C at 125 °C. A uniform-temperature calibration bench cannot show it. | the pending rows of the mirror, the op-amp and the front-end top: reference, bias legs and outputs on one centroid, the op-amp input pair symmetric to the heater's gradient, decided before the floorplan; the pending row of the calibration error: the calib bench applies estimated device temperature differences at the heated point only | not built yet: open under `cell:pfet_mirror`, `cell:bias_amp`, `cell:frontend` and `release2:calibration_error` |
+
+## Listed misses
+
+Failing test cases kept in the suite as expected failures, each with its reason:
+
+| test | reason |
+|---|---|
+| none yet | |
