@@ -4,12 +4,16 @@
 #   make test       the pytest suite (reads build/ where a test needs a built view)
 #   make check-ring the closed-guard-ring check on the PNP array
 #   make bench      wall time of building every view
+#   make mc RUNS=N  the dem bench on N mismatch samples (the specification keeps 40)
+#   make mirror-mc  the unit sources' mismatch on 40 samples; make loop: the bias loop's
+#                   operating point at every corner, -40, 27 and 125 C (sizing study)
 
 VENV   := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := frontend sram
 
-.PHONY: all gds signoff test check-ring bench clean
+.PHONY: all gds signoff test check-ring bench mc mirror-mc loop clean
+RUNS ?= 300
 all: gds
 
 $(VENV)/installed: pyproject.toml
@@ -40,6 +44,16 @@ test: $(VENV)/installed
 
 bench: $(VENV)/installed
 	$(PYTHON) -m intratherm.bench
+
+# The benches run on the schematic until the front end is laid out.
+mc: $(VENV)/installed
+	signoff sim signoff/frontend.toml dem --schematic --samples $(RUNS)
+
+mirror-mc: $(VENV)/installed
+	signoff sim signoff/frontend.toml mirror --schematic --samples 40
+
+loop: $(VENV)/installed
+	signoff sim signoff/frontend.toml loop --schematic --at temp=-40,27,125
 
 clean:
 	rm -rf build

@@ -1,0 +1,223 @@
+"""Figures of the temperature-sweep bench: DEM-averaged dVBE, its linearity, VBE.
+
+The bench (architecture, sections 2 and 7) runs one DC temperature sweep per DEM state
+k = 0..5, -40 to 125 C, and writes `dvbe_sweep.txt` into its run folder: a header line of
+column names, then one row per temperature, fields separated by blanks.  Columns, in any
+order (others are ignored): temp_c, dvbe_0_v .. dvbe_5_v, vbe_0_v .. vbe_5_v, where
+vbe_k_v is the emitter voltage of the 1-unit BJT in state k.
+
+Linearity
+    v(T) is the DEM average of dVBE.  Full scale FS is the largest v of the sweep.  A
+    least-squares line through the origin with T in kelvin, a = sum(T_K v) / sum(T_K^2),
+    is the ideal PTAT line; the figure is 100 * max |v - a T_K| / FS, in %.
+
+Cannot run (SweepFileError, never a pass)
+    a missing, empty or non-text file, a missing or repeated column, a row with the wrong
+    number of fields, a field that is not a finite number, fewer than 3 temperatures,
+    temperatures not strictly increasing, and (for the figures) a sweep that does not
+    reach -40 or 125 C.  A DEM-averaged dVBE that is nowhere positive has no full scale: ValueError,
+    and the command line reports it as an ERROR like the others.
+
+Usage: python -m intratherm.analysis.sweep [FILE]     (default $SIGNOFF_DIR/dvbe_sweep.txt)
+    exit 0  one line `name = value` per figure
+    exit 1  sweep: ERROR <why the figures could not be made>, on stderr
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+DEM_STATES = 6
+ZERO_CELSIUS_K = 273.15
+MIN_POINTS = 3
+# Temperatures at which the datasheet quotes dVBE and VBE, keyed by the suffix of the figure.
+# 27 C falls between two points of a 5 C sweep: it is read by linear interpolation between
+# its neighbours (25 and 30 C), which over 5 K misses VBE's curvature by microvolts.
+QUOTED_TEMPS_C = {"m40": -40.0, "27": 27.0, "125": 125.0}
+# A quoted temperature must be a row of the sweep, not an interpolation; this only absorbs
+# rounding of the deck's sweep variable and of its printout.
+TEMP_MATCH_C = 1e-6
+
+TEMP_COLUMN = "temp_c"
+DVBE_COLUMNS = tuple(f"dvbe_{k}_v" for k in range(DEM_STATES))
+VBE_COLUMNS = tuple(f"vbe_{k}_v" for k in range(DEM_STATES))
+
+
+class SweepFileError(Exception):
+    """The sweep file is missing, unreadable or incomplete: no figure can be made from it."""
+
+
+@dataclass(frozen=True)
+class Sweep:
+    temp_c: np.ndarray   # (n,)
+    dvbe_v: np.ndarray   # (n, DEM_STATES)
+    vbe_v: np.ndarray    # (n, DEM_STATES)
+
+
+@dataclass(frozen=True)
+class Nonlinearity:
+    pct: float               # largest deviation from the line, % of full scale
+    worst_temp_c: float      # where it occurs
+    slope_v_per_k: float     # slope of the line through the origin
+    full_scale_v: float      # largest v of the sweep
+
+
+def read_sweep(path: str | Path) -> Sweep:
+    """Read the bench's sweep file; raise SweepFileError naming the first problem."""
+    path = Path(path)
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except OSError as error:
+        raise SweepFileError(f"{path}: cannot read: {error.strerror}") from error
+    except UnicodeDecodeError as error:
+        raise SweepFileError(f"{path}: not a text file") from error
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise SweepFileError(f"{path}: empty file")
+
+    (header_line, header), rows = lines[0], lines[1:]
+    repeated = sorted({name for name in header if header.count(name) > 1})
+    if repeated:
+        raise SweepFileError(f"{path}: line {header_line}: repeated column {', '.join(repeated)}")
+    wanted = (TEMP_COLUMN, *DVBE_COLUMNS, *VBE_COLUMNS)
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise SweepFileError(f"{path}: line {header_line}: missing column {', '.join(missing)}")
+    indices = [header.index(name) for name in wanted]
+
+    table = np.empty((len(rows), len(wanted)))
+    for row, (number, fields) in enumerate(rows):
+        if len(fields) != len(header):
+            raise SweepFileError(f"{path}: line {number}: {len(fields)} fields, "
+                                 f"the header has {len(header)}")
+        for column, index in enumerate(indices):
+            table[row, column] = _finite(fields[index], f"{path}: line {number}: {header[index]}")
+
+    if len(rows) < MIN_POINTS:
+        raise SweepFileError(f"{path}: {len(rows)} temperature points, at least {MIN_POINTS} needed")
+    temp_c = table[:, 0]
+    for row in range(1, len(rows)):
+        if not temp_c[row] > temp_c[row - 1]:
+            raise SweepFileError(f"{path}: line {rows[row][0]}: temperature {temp_c[row]:g} C "
+                                 f"does not exceed the previous {temp_c[row - 1]:g} C")
+    return Sweep(temp_c=temp_c,
+                 dvbe_v=table[:, 1:1 + DEM_STATES],
+                 vbe_v=table[:, 1 + DEM_STATES:])
+
+
+def _finite(field: str, where: str) -> float:
+    try:
+        value = float(field)
+    except ValueError:
+        raise SweepFileError(f"{where}: {field!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SweepFileError(f"{where}: {field!r} is not a finite number")
+    return value
+
+
+def dem_average(per_state: np.ndarray) -> np.ndarray:
+    """Mean over the DEM states (axis 1) at each temperature."""
+    per_state = np.asarray(per_state, dtype=float)
+    if per_state.ndim != 2 or per_state.shape[1] != DEM_STATES:
+        raise ValueError(f"expected (n, {DEM_STATES}) values, one column per DEM state; "
+                         f"got shape {per_state.shape}")
+    return per_state.mean(axis=1)
+
+
+def fit_through_origin(temp_k: np.ndarray, v: np.ndarray) -> float:
+    """Slope of the least-squares line through the origin: sum(T v) / sum(T^2)."""
+    temp_k, v = np.asarray(temp_k, dtype=float), np.asarray(v, dtype=float)
+    if temp_k.shape != v.shape or temp_k.ndim != 1:
+        raise ValueError(f"temperatures {temp_k.shape} and values {v.shape} must be equal 1-D arrays")
+    weight = float(np.dot(temp_k, temp_k))
+    if weight <= 0.0:
+        raise ValueError("no non-zero temperature to fit a line through the origin")
+    return float(np.dot(temp_k, v)) / weight
+
+
+def nonlinearity(temp_c: np.ndarray, v: np.ndarray) -> Nonlinearity:
+    """Largest deviation of v from its line through the origin (T in kelvin), % of full scale.
+
+    On equal deviations the coldest temperature is reported.
+    """
+    temp_c, v = np.asarray(temp_c, dtype=float), np.asarray(v, dtype=float)
+    temp_k = temp_c + ZERO_CELSIUS_K
+    slope = fit_through_origin(temp_k, v)
+    full_scale = float(v.max())
+    if not full_scale > 0.0:
+        raise ValueError(f"full scale {full_scale:g} V is not positive: no PTAT voltage to judge")
+    deviation = np.abs(v - slope * temp_k)
+    worst = int(np.argmax(deviation))
+    return Nonlinearity(pct=100.0 * float(deviation[worst]) / full_scale,
+                        worst_temp_c=float(temp_c[worst]),
+                        slope_v_per_k=slope,
+                        full_scale_v=full_scale)
+
+
+def figures(sweep: Sweep) -> dict[str, float]:
+    """The bench's figures, by the names the specification and the datasheet use."""
+    dvbe = dem_average(sweep.dvbe_v)
+    vbe = dem_average(sweep.vbe_v)
+    linearity = nonlinearity(sweep.temp_c, dvbe)
+    result = {
+        "dvbe_nonlin_pct": linearity.pct,
+        "dvbe_worst_temp_c": linearity.worst_temp_c,
+        "dvbe_slope_uv_per_k": linearity.slope_v_per_k * 1e6,
+    }
+    for suffix, temp in QUOTED_TEMPS_C.items():
+        result[f"dvbe_{suffix}_mv"] = _value_at(sweep.temp_c, dvbe, temp) * 1e3
+        result[f"vbe_{suffix}_mv"] = _value_at(sweep.temp_c, vbe, temp) * 1e3
+    return result
+
+
+def _value_at(temp_c: np.ndarray, v: np.ndarray, wanted_c: float) -> float:
+    """v at a quoted temperature: the point itself, or linear between its two neighbours."""
+    if not temp_c[0] - TEMP_MATCH_C <= wanted_c <= temp_c[-1] + TEMP_MATCH_C:
+        raise SweepFileError(f"the sweep ({temp_c[0]:g} to {temp_c[-1]:g} C) does not "
+                             f"reach {wanted_c:g} C")
+    return float(np.interp(wanted_c, temp_c, v))
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python -m intratherm.analysis.sweep",
+        description="Figures of the temperature-sweep bench: DEM-averaged dVBE, linearity, VBE.")
+    parser.add_argument("file", nargs="?", type=Path,
+                        help="sweep file (default: $SIGNOFF_DIR/dvbe_sweep.txt)")
+    args = parser.parse_args(argv)
+    try:
+        path = args.file or _default_file()
+        sweep = read_sweep(path)
+    except SweepFileError as error:
+        return _error(str(error))
+    try:
+        results = figures(sweep)
+    except (SweepFileError, ValueError) as error:
+        return _error(f"{path}: {error}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def _error(message: str) -> int:
+    print(f"sweep: ERROR {message}", file=sys.stderr)
+    return 1
+
+
+def _default_file() -> Path:
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SweepFileError("no FILE given and SIGNOFF_DIR is not set")
+    return Path(folder) / "dvbe_sweep.txt"
+
+
+if __name__ == "__main__":
+    sys.exit(main())
