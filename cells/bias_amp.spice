@@ -12,16 +12,22 @@
 * capacitor keeps that charge, so the second stage pulls PG down and the mirror turns on
 * hard; the loop then brings GO back to its operating point. Once the core runs, the
 * copy's unit current holds K at VDD and the injector is off: the start-up carries only
-* off-state leakage while the core runs.
+* off-state leakage while the core runs. An nfet used as a capacitor holds K near 0 V
+* while the supply rises: without it, the injector's gate and the copy's drain couple K
+* up with the supply, and only leakage, too slow for a power-up, would pull it down.
 * Ports: VDD VSS PG INA INB GO
 .subckt bias_amp VDD VSS PG INA INB GO
 XMT  TAIL PG   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-XM1  N1   INA  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XM2  GO   INB  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2
-XM3  N1   N1   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-XM4  GO   N1   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4
-XM5  PG   GO   VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XMF1 F1   VSS  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=20
+XMF2 F2   VSS  F1   VDD sky130_fd_pr__pfet_01v8 w=1 l=20
+XMF3 TAIL VSS  F2   VDD sky130_fd_pr__pfet_01v8 w=1 l=20
+XM1  N1   INA  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
+XM2  GO   INB  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4
+XM3  N1   N1   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=8
+XM4  GO   N1   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=8
+XM5  PG   GO   VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=8
 XMS  K    PG   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8
 XMPD K    VSS  VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 XMJ  GO   K    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XMCK VSS  K    VSS  VSS sky130_fd_pr__nfet_01v8 w=5 l=5
 .ends bias_amp
