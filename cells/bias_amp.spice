@@ -1,6 +1,9 @@
 * bias_amp: the PTAT loop's op-amp and its start-up (architecture, section 4).
 * First stage: pfet_01v8_lvt input pair (the inputs sit at 0.45..0.86 V), nfet mirror
-* load, tail from a copy of the PTAT mirror (two units). Second stage: an nfet that sinks
+* load, tail from a copy of the PTAT mirror (two units) and a floor of its own: three
+* long pfets in series, 0.1 to 0.4 uA over the corners, keep the stage alive when the
+* loop swings through zero current after the start-up's kick, so that it brings the
+* loop back instead of freezing with it. Second stage: an nfet that sinks
 * the mirror's reference current from PG. It is sized like the load nfets and runs at
 * their current, so the first stage's output GO sits at the load's own gate voltage and
 * the stage has no systematic offset. When the Rb side INB rises above the 1-unit side
