@@ -1,13 +1,14 @@
 * bias_amp: the PTAT loop's op-amp and its start-up (architecture, section 4).
 * First stage: pfet_01v8_lvt input pair (the inputs sit at 0.45..0.86 V), nfet mirror
 * load, tail from a copy of the PTAT mirror (two units) and a floor of its own: three
-* long pfets in series, 0.1 to 0.4 uA over the corners, keep the stage alive when the
-* loop swings through zero current after the start-up's kick, so that it brings the
-* loop back instead of freezing with it. Second stage: an nfet that sinks
-* the mirror's reference current from PG. It is sized like the load nfets and runs at
-* their current, so the first stage's output GO sits at the load's own gate voltage and
-* the stage has no systematic offset. When the Rb side INB rises above the 1-unit side
-* INA, GO falls, the reference current falls, PG rises and the PTAT current falls.
+* long pfets in series (0.16 to 0.53 uA with 0.3 to 1.0 V across them, ss -40 C to
+* ff 125 C) keep the stage alive when the loop swings through zero current after the
+* start-up's kick, so that it brings the loop back instead of freezing with it.
+* Second stage: an nfet that sinks the mirror's reference current from PG. It is sized
+* like the load nfets and runs at their current, so the first stage's output GO sits
+* near the load's own gate voltage and the systematic offset stays under 0.3 mV (the
+* floor unbalances the stage slightly). When the Rb side INB rises above the 1-unit
+* side INA, GO falls, the reference current falls, PG rises and the PTAT current falls.
 * The compensation capacitor hangs on GO (a port, so that the MIM array can sit apart).
 * Start-up: a mirror copy charges K once the core runs. While the core is dead, that copy
 * carries only its off-state leakage, and the wide pull-down, an nfet held off, leaks far
