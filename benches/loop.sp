@@ -3,7 +3,8 @@
 * emitter and the top of Rb), offset_uv their difference, which the loop's gain and the
 * op-amp's systematic offset leave. tail_mv is the op-amp tail source's drain-source
 * headroom, unit_mv that of a DEM unit source driving the 5-unit BJT (the least), pg_v
-* and go_v the mirror gate and the first-stage output, k_v the start-up's sense node.
+* and go_v the mirror gate and the first-stage output, k_v the start-up's sense node,
+* dvbe_b_mv the bias pair's dVBE that Rb carries.
 VDD vdd 0 {vdd}
 VD0 d0 0 {vdd}
 VD1 d1 0 0
@@ -23,6 +24,7 @@ let unit_mv = (v(vdd) - v(xdut.u1)) * 1e3
 let pg_v = v(xdut.pg)
 let go_v = v(xdut.go)
 let k_v = v(xdut.xamp.k)
-print vin_a_mv vin_b_mv offset_uv tail_mv unit_mv pg_v go_v k_v
+let dvbe_b_mv = (v(xdut.rt) - v(xdut.e8)) * 1e3
+print vin_a_mv vin_b_mv offset_uv tail_mv unit_mv pg_v go_v k_v dvbe_b_mv
 .endc
 .end

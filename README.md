@@ -15,8 +15,10 @@ corners and mismatch, clean in DRC and LVS, after extraction.
     make test      # the pytest suite
 
 Both set up a Python environment in `.venv` on first use (numpy, scipy, gdstk, klayout,
-pytest from PyPI). `make` alone builds the views; `make check-ring` runs the closed
-guard-ring check on the PNP array; `make bench` times the layout build.
+pytest from PyPI). Run `make test` after `make signoff`: some tests read the sign-off's
+runs. `make` alone builds the views; `make check-ring` runs the closed guard-ring check
+on the PNP array; `make bench` times the layout build; `make mc RUNS=300`, `make
+mirror-mc` and `make loop` are the characterisation runs of the sizing study.
 
 ## What the project needs on the machine
 
@@ -44,8 +46,18 @@ and `signoff run` compares the copy with the lock.
 
 ## Cells
 
-| cell | status |
+| cell | views | status |
+|---|---|---|
+| `pnp_array` | schematic, layout | 3 x 3 W3p40L3p40 substrate PNPs: Q_A west and east, Q_B north and south, five dummies, shared collector strips, closed p+ guard ring. Clean in DRC, LVS and extraction. Ports EA EB B VSS |
+| `bias_pnp`, `rb_segments`, `pfet_mirror`, `dem_switch`, `bias_amp`, `mim_array`, `heater` | schematic | sized in the sizing study; layouts in later steps |
+| `frontend` | schematic | the whole front end; every binding row but area and heater resistance met on the schematic |
+
+| bench | what it prints |
 |---|---|
-| `pnp_array` | 3 x 3 W3p40L3p40 substrate PNPs: Q_A west and east, Q_B north and south, five dummies, shared collector strips, closed p+ guard ring. Clean in DRC, LVS and extraction. Ports EA EB B VSS |
+| `supply` | `idd_ua` (DEM state 0) and `iu_ua`, the unit current |
+| `startup` | `iu_1us_ua`, `iu_1ms_ua`: the unit current 200 us after a supply ramp |
+| `dem` | `dvbe_mv`, the DEM average at 27 C, and each state's dVBE and VBE |
+| `sweep` | `dvbe_nonlin_pct` and VBE, dVBE at -40, 27, 125 C (post-processing in `intratherm.analysis.sweep`) |
+| `mirror`, `loop` | characterisation only: the unit sources' mismatch, the bias loop's operating point |
 
 Every other cell, bench and planted fault of the plan stands in `signoff/pending`.

@@ -12,18 +12,20 @@ wall time. It is a benchmark to read, not a timed test.
 
 ## Sign-off timing (design review, DR-10)
 
-A whole `.ci/run` on a clean clone, with the two configurations signed off at once.
-Renewed when a bench is added.
+A whole `.ci/run` on a clean clone, with the locked specification beside it and an empty
+HOME; the two configurations are signed off at once. Renewed when a bench is added.
 
 | item | seconds | run |
 |---|---|---|
-| frontend: drc | 5.2 | `bash .ci/run` with an empty HOME, commit 0c4f3dd, 8 cores |
+| frontend: lock | 0.0 | `bash .ci/run`, commit e324b91, 8 cores |
+| frontend: drc | 5.6 | same run |
 | frontend: lvs | 0.9 | same run |
 | frontend: pex | 0.9 | same run |
-| frontend: faults (guard_ring_removed) | 1.7 | same run |
-| frontend: spec, goals | 0.0 (no bench yet) | same run |
+| frontend: spec (supply 9 runs, startup 6, dem 40 samples, sweep 3 of 34 temperatures each) | 110.6 | same run |
+| frontend: faults (guard_ring_removed, start_up_removed) | 7.9 | same run |
 | sram: every check | 0.0 (no cell has a layout yet) | same run |
-| whole `.ci/run`, venv install included | 33 | same run |
+| `make test` | 8.7 | same run |
+| whole `.ci/run`, Python environment set up included | 151 | same run |
 
-In that run the clone had no locked specification beside it, so the lock item was not
-applicable; in CI the lock is compared.
+Not yet timed on a 2-core machine; the spec check is most of the run, and its runs are
+independent, so it should scale with the cores (an estimate, not a measurement).

@@ -11,15 +11,15 @@ built yet says which step brings its test; its part stands in `signoff/pending`.
 |---|---|---|---|
 | DR-1 | heater corner window is narrow (ss reaches 20.93 Ω at 1 µm width) | heater bench at tt/ss/ff on the drawn heater; a pytest of the hand value rsh·squares/(w − dw) against the bench within 2 % | not built: arrives with the heater (release 1, step 3) |
 | DR-2 | the heater must carry its 0.2 A pulse | a datasheet hand thermal estimate; a pytest that the drawn heater's metal-2 area and width meet the rule | not built: arrives with the heater (release 1, step 3) |
-| DR-3 | ngspice drops res_xhigh_po's temperature coefficient | a pytest simulating res_xhigh_po at −40/27/125 °C against the model card's tc1/tc2, kept as an expected failure and listed below; a datasheet side run with Rb's TC written explicitly | not built: arrives with the benches (release 1, step 2) |
+| DR-3 | ngspice drops res_xhigh_po's temperature coefficient | `test_xhigh_po_follows_its_card_temperature_coefficient` (one 0.69 µm × 20 µm segment at −40/27/125 °C against the card's tc1 = −2.47e-3/K, tc2 = 2.7e-6/K², referred to the card's tnom of 25 °C), a strict expected failure listed below; `test_simulated_xhigh_po_is_flat_over_temperature` holds the present behaviour (flat within 0.5 %); the datasheet side run with Rb's TC written explicitly is not made yet | the first xfails and the second passes (`make test`, commit e324b91); side run open (release 1, step 6) |
 | DR-4 | the supply row cannot catch a shorted Rb segment at natural currents | two fault entries (supply row: expected miss with its numbers; the operating-point goal `supply.iu_ua`) | not built: arrives with the front-end top layout (release 1, step 6) |
-| DR-5 | a dead core passes the supply row | supply bench printing `iu_ua` under an own goal window; startup bench (ramps of 1 µs and 1 ms at ss/−40 °C and ff/125 °C); no `.nodeset` or `.ic` on the loop | not built: arrives with the benches (release 1, step 2) and `bias_amp` (step 4) |
-| DR-6 | the mis-sized PNP of the spread fault can crash or stay inert | the skipped-rotation fault with a W0p68L0p68 unit in the BJT that is "1" in three of the five remaining states; the design's σ_ε written beside the expected σ/mean | not built: arrives with the sequencer (release 2). The unit generator already refuses any emitter without a model (`test_a_device_without_a_model_raises`) |
+| DR-5 | a dead core passes the supply row | own rows of the configuration: `unit_current` (`supply.iu_ua` in 0.20…0.80 µA at every corner, −40/27/125 °C) and `startup_fast_ramp`, `startup_slow_ramp` (ramps of 1 µs and 1 ms at every corner, −40 and 125 °C); no `.nodeset` or `.ic` in any bench; the planted fault `start_up_removed` (injector and tail floor taken out) | on the schematic: every row met, the fault caught by the fast-ramp row (`bash .ci/run`, commit e324b91). ngspice's DC solution finds the running loop even with no start-up, so the power-up rows, not the operating point, carry the check (the sizing study, start-up section) |
+| DR-6 | the mis-sized PNP of the spread fault can crash or stay inert | the skipped-rotation fault with a W0p68L0p68 unit in the BJT that is "1" in three of the five remaining states; the design's σ_ε written beside the expected σ/mean | σ_ε = 1.31…1.70 % (median 1.39 %, `make mirror-mc`, commit e324b91), well above the 0.15–0.22 % the catch needs; the fault itself arrives with the sequencer (release 2). The unit generator refuses any emitter without a model (`test_a_device_without_a_model_raises`) |
 | DR-7 | μ → α/X may crash the fit instead of failing a test | the μ fault and a calibration test that asserts on the residual and treats non-convergence as a failure | not built: arrives with the calibration model (release 2) |
-| DR-8 | CI order and `make` target | `make` builds only; `make signoff` builds then signs off both configurations; `.ci/run` runs `make signoff`, then `make test`, then prints `signoff/pending` | done in release 1, step 1: `.ci/run` on a clean clone (see the sign-off timing in the build record) |
+| DR-8 | CI order and `make` target | `make` builds only; `make signoff` builds then signs off both configurations; `.ci/run` runs `make signoff`, then `make test`, then prints `signoff/pending` | `.ci/run` on a clean clone with the locked specification beside it, empty HOME: both configurations SIGNOFF OPEN, 80 tests passed, 1 expected failure (commit e324b91) |
 | DR-9 | SRAM rows invisible until release 3 | `signoff/sram.toml` exists from step 1 with every cell listed without a layout; CI prints its open rows | done in release 1, step 1: `signoff run signoff/sram.toml` is SIGNOFF OPEN under `sram:spec:*` and `sram:goals:*` |
-| DR-10 | CI budget undercounted | a timed whole run with a per-item table in the build record, renewed when a bench is added | started in release 1, step 1 (layout-only items); the bench items arrive with step 2 |
-| DR-11 | res_xhigh_po extracts only at five widths; the op-amp's inputs sit at 0.45–0.86 V | `signoff extract` of `rb_segments`; the op-amp's DC bench at 1.62 V/−40 °C and 1.98 V/125 °C | not built: arrives with `rb_segments` (step 3) and `bias_amp` (step 4) |
+| DR-10 | CI budget undercounted | a timed whole run with a per-item table in the build record, renewed when a bench is added | renewed with the benches: a whole `.ci/run` took 151 s on 8 cores (build record, sign-off timing; commit e324b91); not yet timed on 2 cores |
+| DR-11 | res_xhigh_po extracts only at five widths; the op-amp's inputs sit at 0.45–0.86 V | `signoff extract` of `rb_segments`; the op-amp's DC bench at 1.62 V/−40 °C and 1.98 V/125 °C | on the schematic: Rb uses the 0.69 µm width; the loop bench (`make loop`, commit e324b91) puts the op-amp's inputs at 0.546…0.830 V over every corner, −40…125 °C, with the tail source's least headroom 84 mV at ss, 1.62 V, −40 °C (sizing study). The extraction check arrives with `rb_segments` (step 3), the op-amp's own DC bench with `bias_amp` (step 4) |
 
 ## Second review of the plan
 
@@ -38,4 +38,4 @@ Failing test cases kept in the suite as expected failures, each with its reason:
 
 | test | reason |
 |---|---|
-| none yet | |
+| `tests/test_xhigh_po_tc.py::test_xhigh_po_follows_its_card_temperature_coefficient` | DR-3: ngspice drops res_xhigh_po's temperature coefficient (its body is a behavioural resistor), so simulated Rb is flat over temperature while the card predicts 0.78 × its 27 °C value at 125 °C. Strict: it turns into a failure the day the simulator or model is mended |
