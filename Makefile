@@ -7,12 +7,14 @@
 #   make mc RUNS=N  the dem bench on N mismatch samples (the specification keeps 40)
 #   make mirror-mc  the unit sources' mismatch on 40 samples; make loop: the bias loop's
 #                   operating point at every corner, -40, 27 and 125 C (sizing study)
+#   make gradient   the unit current's shift when the mirror's outputs run 2 K hotter
+#                   than its reference (second plan review, case 2)
 
 VENV   := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := frontend sram
 
-.PHONY: all gds signoff test check-ring bench mc mirror-mc loop clean
+.PHONY: all gds signoff test check-ring bench mc mirror-mc loop gradient clean
 RUNS ?= 300
 all: gds
 
@@ -54,6 +56,9 @@ mirror-mc: $(VENV)/installed
 
 loop: $(VENV)/installed
 	signoff sim signoff/frontend.toml loop --schematic --at temp=-40,27,125
+
+gradient: $(VENV)/installed
+	signoff sim signoff/frontend.toml gradient --schematic
 
 clean:
 	rm -rf build
