@@ -30,7 +30,7 @@ will be built, and the case stands in `signoff/pending`.
 | case | what it says, in short | where the rule now stands | status |
 |---|---|---|---|
 | 1 | The memory's two rows run without mismatch, so an array whose sense amplifier offset (σ ≈ 20 mV against 50 mV of bit-line split) or whose cells misread, disturb on read or fail to write would pass both. For 16 columns a 1.2 % per-column miss is ≈ 18 % of chips. | three own goals in the memory's configuration, each a mean/σ margin from a fixed-seed Monte Carlo at tt, sf and fs, held at 4.5 σ (a chip with 128 cells and 16 sense amplifiers good in 99.9 % of cases needs p ≤ 7.8·10⁻⁶ per cell): `sense.offset_margin_sigma`, `read.disturb_margin_sigma`, `write.margin_sigma`; the rule is also in the pending row of the SRAM cells | not built yet: open under `sram:goals:*` |
-| 2 | DEM averages the six unit sources against each other but not their mean against the mirror reference, nor the op-amp's offset. Under the heater, a 2 K difference between reference and outputs shifts the unit current by ≈ 3 % and VBE by ≈ 0.9 mV (≈ 0.28 °C); calibration stores it at the hot point, and it extrapolates to ≈ 0.46 °C at 125 °C. A uniform-temperature calibration bench cannot show it. | the pending rows of the mirror, the op-amp and the front-end top: reference, bias legs and outputs on one centroid, the op-amp input pair symmetric to the heater's gradient, decided before the floorplan; the pending row of the calibration error: the calib bench applies estimated device temperature differences at the heated point only. The shortest simulation, the mirror alone with its outputs 2 K hotter than its reference (`make gradient`, commit after e324b91), gives +0.60 %/K at tt (0.59–0.61 %/K over the corners), not the ≈ 1.5 %/K the case assumed: 2 K moves VBE by ≈ 0.31 mV, about a third of the case's figure, so ≈ 0.15 °C at 125 °C by the case's own scaling, still half the ±0.3 °C budget. The op-amp's share was not simulated | held, smaller than stated; not built yet: open under `cell:pfet_mirror`, `cell:bias_amp`, `cell:frontend` and `release2:calibration_error` |
+| 2 | DEM averages the six unit sources against each other but not their mean against the mirror reference, nor the op-amp's offset. Under the heater, a 2 K difference between reference and outputs shifts the unit current by ≈ 3 % and VBE by ≈ 0.9 mV (≈ 0.28 °C); calibration stores it at the hot point, and it extrapolates to ≈ 0.46 °C at 125 °C. A uniform-temperature calibration bench cannot show it. | the pending rows of the mirror, the op-amp and the front-end top: reference, bias legs and outputs on one centroid, the op-amp input pair symmetric to the heater's gradient, decided before the floorplan; the pending row of the calibration error: the calib bench applies estimated device temperature differences at the heated point only. The shortest simulation, the mirror alone with its outputs 2 K hotter than its reference (`make gradient`, commit a2e86a5), gives +0.60 %/K at tt (0.59–0.61 %/K over the corners), not the ≈ 1.5 %/K the case assumed: 2 K moves VBE by ≈ 0.31 mV, about a third of the case's figure, so ≈ 0.15 °C at 125 °C by the case's own scaling, still half the ±0.3 °C budget. The op-amp's share was not simulated | held, smaller than stated; not built yet: open under `cell:pfet_mirror`, `cell:bias_amp`, `cell:frontend` and `release2:calibration_error` |
 
 ## Listed misses
 
