@@ -73,6 +73,12 @@ Run: `bash .ci/run`, commit e324b91.
 | sigma of the outputs' mean against the reference | 1.82 % | same |
 | least drain-source headroom of a DEM unit source (the one on the 5-unit BJT) | 811 mV (ss, 1.62 V, -40 C) | `make loop` |
 
+The units are pfet_01v8_lvt, not the plan's pfet_01v8: with pfet_01v8 units the gate
+line sat at 0.52 V at 27 C (1.28 V of source-gate drive at 0.41 uA), which left the
+op-amp's output stage no room at 1.62 V. No cascode: the spread and linearity rows are
+met without one (margins below), and the 811 mV of headroom would take one if the
+extracted layout eats those margins.
+
 sigma_eps of about 1.4 % is inside the range the plan calls harmless for DEM (up to about
 3 %: second-order residual 0.17 sigma_eps^2 = 3.3e-5) and well above the 0.15-0.22 % that
 the skipped-rotation fault needs in order to be caught (design review, DR-6). The switches
