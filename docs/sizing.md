@@ -73,9 +73,11 @@ Run: `bash .ci/run`, commit e324b91.
 | sigma of the outputs' mean against the reference | 1.82 % | same |
 | least drain-source headroom of a DEM unit source (the one on the 5-unit BJT) | 811 mV (ss, 1.62 V, -40 C) | `make loop` |
 
-The units are pfet_01v8_lvt, not the plan's pfet_01v8: with pfet_01v8 units the gate
-line sat at 0.52 V at 27 C (1.28 V of source-gate drive at 0.41 uA), which left the
-op-amp's output stage no room at 1.62 V. No cascode: the spread and linearity rows are
+The units are pfet_01v8_lvt, not the plan's pfet_01v8: with pfet_01v8 units (and the
+first, single-stage op-amp) the gate line sat at 0.52 V at 1.8 V and 27 C, 1.28 V of
+source-gate drive for 0.41 uA. At 1.62 V and -40 C that leaves a few hundred millivolts
+for whatever drives the gate line (an estimate from the 27 C run; the final two-stage
+op-amp was not simulated with pfet_01v8 units). No cascode: the spread and linearity rows are
 met without one (margins below), and the 811 mV of headroom would take one if the
 extracted layout eats those margins.
 
