@@ -27,5 +27,8 @@ HOME; the two configurations are signed off at once. Renewed when a bench is add
 | `make test` | 8.7 | same run |
 | whole `.ci/run`, Python environment set up included | 151 | same run |
 
-Not yet timed on a 2-core machine; the spec check is most of the run, and its runs are
-independent, so it should scale with the cores (an estimate, not a measurement).
+The same script held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, commit
+52cb2e7, whose benches and cells are those of e324b91): spec 165.2 s, faults 13.8 s,
+drc 7.0 s, lvs and pex 1.3 s each, `make test` 5.7 s, whole run 208 s, well inside the
+60 minutes. The machine had eight cores, of which the run was allowed two; a machine
+with only two may differ in memory bandwidth and cache.
