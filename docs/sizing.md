@@ -4,7 +4,9 @@ How each size of the front end was chosen, and the run that justifies it. All fi
 are from the schematic (the cells are not laid out yet), ngspice 45 with the kit's
 combined models, through `signoff`. Unless a row says otherwise, a figure comes from
 `bash .ci/run` (which runs `signoff run signoff/frontend.toml`) at commit e324b91 on an
-8-core machine; "make X" names a characterisation target run at the same commit.
+8-core machine; "make X" names a characterisation target run on the same cells (make mc
+and make mirror-mc at e324b91; make loop at 52cb2e7, whose loop bench also prints the
+voltage across Rb and whose cells are those of e324b91).
 
 ## The circuit
 
