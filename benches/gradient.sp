@@ -10,15 +10,7 @@ IREF pg 0 0.42u
 * The hold source is open (1 T-ohm) in operating point 1 and closed in operating point 2.
 VHOLD hold 0 0
 RHOLD hold pg 1e12
-VLA la 0 0.70
-VLB lb 0 0.70
-VU0 u0 0 0.70
-VU1 u1 0 0.70
-VU2 u2 0 0.70
-VU3 u3 0 0.70
-VU4 u4 0 0.70
-VU5 u5 0 0.70
-Xmir vdd pg la lb u0 u1 u2 u3 u4 u5 pfet_mirror
+.include benches/mirror_outputs.sp
 .control
 set num_threads=1
 option temp = 27

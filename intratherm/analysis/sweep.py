@@ -40,8 +40,8 @@ MIN_POINTS = 3
 # 27 C falls between two points of a 5 C sweep: it is read by linear interpolation between
 # its neighbours (25 and 30 C), which over 5 K misses VBE's curvature by microvolts.
 QUOTED_TEMPS_C = {"m40": -40.0, "27": 27.0, "125": 125.0}
-# A quoted temperature must be a row of the sweep, not an interpolation; this only absorbs
-# rounding of the deck's sweep variable and of its printout.
+# How far outside the swept range a quoted temperature may lie and still count as inside:
+# it absorbs only the rounding of the deck's temperature printout.
 TEMP_MATCH_C = 1e-6
 
 TEMP_COLUMN = "temp_c"
