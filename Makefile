@@ -1,21 +1,11 @@
-# intra-therm: every view from source, the project's own checks, sign-off and tests.
-#   make            the views (GDS of every cell)
-#   make signoff    the views, then `signoff run` on both configurations, concurrently
-#   make test       the pytest suite (reads build/ where a test needs a built view)
-#   make check-ring the closed-guard-ring check on the PNP array
-#   make bench      wall time of building every view
-#   make mc RUNS=N  the dem bench on N mismatch samples (the specification keeps 40)
-#   make mirror-mc  the unit sources' mismatch on 40 samples; make loop: the bias loop's
-#                   operating point at every corner, -40, 27 and 125 C (sizing study)
-#   make gradient   the unit current's shift when the mirror's outputs run 2 K hotter
-#                   than its reference (second plan review, case 2)
+# intra-therm views, sign-off and tests
 
-VENV   := .venv
-PYTHON := $(VENV)/bin/python
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
 CONFIGS := frontend sram
+RUNS    ?= 300
 
-.PHONY: all gds signoff test check-ring bench mc mirror-mc loop gradient clean
-RUNS ?= 300
+.PHONY: all gds signoff test check-ring bench mc mirror-mc loop stb gradient clean
 all: gds
 
 $(VENV)/installed: pyproject.toml
@@ -30,24 +20,29 @@ gds: $(VENV)/installed
 check-ring: $(VENV)/installed
 	$(PYTHON) -m intratherm.checks.ring build/gds/pnp_array.gds
 
-# Both configurations run at once, each whole; the make fails if either is SIGNOFF FAIL
-# or ERROR. Each verdict line is kept in build/signoff/NAME.verdict.
+# Sign off both configurations at once, each line tagged with its configuration as it
+# arrives, and a count of simulations every 30 s while the benches run silently.
+# The make fails if either verdict is SIGNOFF FAIL or ERROR.
 signoff: gds
 	@mkdir -p build/signoff
-	@pids=""; for c in $(CONFIGS); do \
-	  ( signoff run signoff/$$c.toml > build/signoff/$$c.out 2>&1; echo $$? > build/signoff/$$c.rc ) & \
-	  pids="$$pids $$!"; done; wait $$pids
+	@( while sleep 30; do for c in $(CONFIGS); do \
+	     echo "[$$c] $$(find build/signoff/$$c -name run.log 2>/dev/null | wc -l) simulations started"; \
+	   done; done ) & watcher=$$!; \
+	pids=""; for c in $(CONFIGS); do \
+	  ( { signoff run signoff/$$c.toml 2>&1; echo $$? > build/signoff/$$c.rc; } \
+	    | tee build/signoff/$$c.out | sed -u "s/^/[$$c] /" ) & \
+	  pids="$$pids $$!"; done; wait $$pids; kill $$watcher
 	@status=0; for c in $(CONFIGS); do \
-	  cat build/signoff/$$c.out; tail -n 1 build/signoff/$$c.out > build/signoff/$$c.verdict; \
+	  tail -n 1 build/signoff/$$c.out > build/signoff/$$c.verdict; \
 	  [ "$$(cat build/signoff/$$c.rc)" = 0 ] || status=1; done; exit $$status
 
 test: $(VENV)/installed
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -v
 
 bench: $(VENV)/installed
 	$(PYTHON) -m intratherm.bench
 
-# The benches run on the schematic until the front end is laid out.
+# Characterisation on the schematic
 mc: $(VENV)/installed
 	signoff sim signoff/frontend.toml dem --schematic --samples $(RUNS)
 
@@ -55,7 +50,10 @@ mirror-mc: $(VENV)/installed
 	signoff sim signoff/frontend.toml mirror --schematic --samples 40
 
 loop: $(VENV)/installed
-	signoff sim signoff/frontend.toml loop --schematic --at temp=-40,27,125
+	signoff sim signoff/frontend.toml loop --schematic --at temp=-40,27,125 --at vdd=1.62,1.8,1.98
+
+stb: $(VENV)/installed
+	signoff sim signoff/frontend.toml stb --schematic
 
 gradient: $(VENV)/installed
 	signoff sim signoff/frontend.toml gradient --schematic

@@ -1,9 +1,8 @@
 * dem_states: the DEM sequence shared by the dem and sweep benches
-* While the supply rises from 0 V in 1 us (each bench's own VDD source), the controls
-* rise with it; the block holds DEM state 0 until 40 us, then steps through states 1 to
-* 5, 10 us each, as the sequencer will: state k ends at 40 + 10 k us.
-* State k (architecture, section 3.2): D[k] = 1 and the other five 0 for even k, the
-* reverse for odd k; D[j] = 1 steers unit j to EA.
+* Tighten the tolerances because the default reltol lets a solution 0.7 mV off in dVBE stand.
+.option reltol=1e-6 vntol=1e-8
+
+* state k steers unit k alone to EA when k is even, and every unit but k when k is odd
 .func even(k) = {floor(k/2)*2 == k}
 .func steer(j, k) = {(j == k) == even(k) ? 1 : 0}
 VD0 d0 0 PWL(0 0 1u {vdd*steer(0, 0)} 40u {vdd*steer(0, 0)} 40.01u {vdd*steer(0, 1)} 50u {vdd*steer(0, 1)}

@@ -1,31 +1,40 @@
 * supply: front-end supply current and PTAT unit current, heater off
-* Operating point 1: DEM state 0 (D0 = 1: unit 0 on Q_A, units 1-5 on Q_B); the supply
-* current idd_ua. Operating point 2: all six units on Q_B, and EA held at EB's voltage
-* by a follower, so Q_A runs at Q_B's current density: the follower then carries Q_B's
-* current, six unit currents, and iu_ua is a sixth of it. A dead core gives iu_ua = 0.
-* No .nodeset or .ic: the loop must start on its own.
-VDD  vdd 0 {vdd}
-VD0  d0 0 {vdd}
+.param tramp = 1u
+.param follow = 0
+VDD  vdd 0 PWL(0 0 {tramp} {vdd})
+VD0  d0 0 PWL(0 0 {tramp} {vdd*(1-follow)})
 VD1  d1 0 0
 VD2  d2 0 0
 VD3  d3 0 0
 VD4  d4 0 0
 VD5  d5 0 0
-* The follower is open in operating point 1 (gain 0 into a 1 T-ohm path).
-EFOL fol 0 eb 0 0
-VMEA fol ea_meas 0
-RFOL ea_meas ea 1e12
+
+* follower holding EA at EB, closed only for the unit current
+EFOL follower 0 eb 0 {follow}
+VFOL follower ea_sense 0
+RFOL ea_sense ea {1 + 1e12*(1-follow)}
+
 Xdut vdd 0 ea eb d0 d1 d2 d3 d4 d5 0 0 frontend
+
 .control
 set num_threads=1
-op
-let idd_ua = -i(VDD) * 1e6
-print idd_ua
-alter VD0 dc = 0
-alter EFOL gain = 1
-alter RFOL resistance = 1
-op
-let iu_ua = i(VMEA) * 1e6 / 6
+
+* settle in DEM state 0, steps fine enough to show a ringing loop
+tran 25n 60u
+meas tran idd_a avg i(VDD) from=50u to=60u
+meas tran pg_pp pp v(xdut.pg) from=50u to=60u
+let idd_ua = -idd_a * 1e6
+let pg_ripple_mv = pg_pp * 1e3
+print idd_ua pg_ripple_mv
+
+* settle with all six units on Q_B
+* Integrate with Gear here because the trapezoidal rule rings undamped around the ideal follower.
+option method=gear
+alterparam follow = 1
+reset
+tran 100n 60u
+meas tran iu_a avg i(VFOL) from=50u to=60u
+let iu_ua = iu_a * 1e6 / 6
 print iu_ua
 .endc
 .end
