@@ -1,1 +1,1 @@
-"""intra-therm: SKY130 layout primitives and the front end of a BJT temperature sensor."""
+"""intra-therm layout and post-processing."""

@@ -1,9 +1,4 @@
-"""Layout-build benchmark: `python -m intratherm.bench [--repeat N]`.
-
-Builds every view N times into a scratch folder and prints the wall time of one whole
-build as `build_all_s = value` (the median of the N), and each cell's as
-`build_<cell>_s = value`.  A benchmark to read, not a timed test.
-"""
+"""Layout build timing."""
 from __future__ import annotations
 
 import argparse
@@ -23,13 +18,18 @@ def timed(names: list[str], out: Path) -> float:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--repeat", type=int, default=5)
+    parser = argparse.ArgumentParser(
+        prog="python -m intratherm.bench",
+        description="Print the median wall time of building every view (build_all_s) "
+                    "and each cell alone (build_CELL_s), in seconds.")
+    parser.add_argument("--repeat", type=int, default=5, help="builds per median (default: 5)")
     args = parser.parse_args(argv)
     if args.repeat < 1:
         parser.error("--repeat must be at least 1")
     with tempfile.TemporaryDirectory() as scratch:
         out = Path(scratch)
+
+        # Time all cells, then each alone
         whole = [timed(list(GENERATORS), out) for _ in range(args.repeat)]
         print(f"build_all_s = {statistics.median(whole):.3f}")
         for name in GENERATORS:

@@ -1,7 +1,4 @@
-"""Write the GDS view of every cell: `python -m intratherm.build [--out DIR] [CELL ...]`.
-
-A cell is generated whole before its file is written, so a bad parameter leaves no file.
-"""
+"""GDS view of every cell."""
 from __future__ import annotations
 
 import argparse
@@ -20,27 +17,32 @@ GENERATORS: dict[str, Callable[[], gdstk.Cell]] = {
 
 
 def write_gds(top: gdstk.Cell, path: Path) -> Path:
-    lib = gdstk.Library(name=top.name, unit=1e-6, precision=tech.DBU * 1e-6)
-    lib.add(top, *top.dependencies(True))
+    library = gdstk.Library(name=top.name, unit=1e-6, precision=tech.DBU * 1e-6)
+    library.add(top, *top.dependencies(True))
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".gds.part")
-    lib.write_gds(tmp)
-    tmp.replace(path)
+
+    # Write, then rename into place
+    partial = path.with_suffix(".gds.part")
+    library.write_gds(partial)
+    partial.replace(path)
     return path
 
 
 def build(names: list[str], out: Path) -> list[Path]:
+    """Build the named cells; a cell is generated whole before its file is written."""
     tech.kit_root()
-    unknown = [n for n in names if n not in GENERATORS]
+    unknown = [name for name in names if name not in GENERATORS]
     if unknown:
         raise KeyError(f"no generator for {', '.join(unknown)}; known: {', '.join(GENERATORS)}")
     return [write_gds(GENERATORS[name](), out / f"{name}.gds") for name in names]
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m intratherm.build",
+                                     description="Write the GDS view of every cell.")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
-    parser.add_argument("--out", type=Path, default=Path("build/gds"))
+    parser.add_argument("--out", type=Path, default=Path("build/gds"),
+                        help="folder for the GDS files (default: build/gds)")
     args = parser.parse_args(argv)
     try:
         for path in build(args.cells or list(GENERATORS), args.out):

@@ -1,9 +1,4 @@
-"""SKY130 layers and the design-rule values that the intra-therm generators draw to.
-
-Every rule value is named after its rule in the SkyWater SKY130 design rules (the PDK
-documentation, section "Periphery Rules"); units are micrometres.  The GDS layer pairs
-are those of the same documentation, section "GDS Layers Information".
-"""
+"""SKY130 layers and design rules."""
 from __future__ import annotations
 
 import os
@@ -12,9 +7,9 @@ from pathlib import Path
 
 KIT = "sky130A"
 
-# Manufacturing grid (x.1): every drawn coordinate is a multiple of it.
+# Manufacturing grid (x.1) and GDS database unit, in um
 GRID = 0.005
-DBU = 0.001  # GDS database unit, in um
+DBU = 0.001
 
 
 @dataclass(frozen=True)
@@ -28,6 +23,7 @@ class Layer:
         return (self.layer, self.datatype)
 
 
+# GDS layer pairs, as listed in the SKY130 PDK documentation (GDS Layers Information)
 NWELL = Layer("nwell", 64, 20)
 DIFF = Layer("diff", 65, 20)
 TAP = Layer("tap", 65, 44)
@@ -48,6 +44,8 @@ MET3_LABEL = Layer("met3.label", 70, 5)
 PNPID = Layer("pnp marker", 82, 44)
 
 LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, MET3: MET3_LABEL, LI: LI_LABEL}
+
+# Rule values in um, named after the SKY130 Periphery Rules
 
 # Diffusion and tap (difftap.*)
 DIFFTAP_W = 0.15            # difftap.1: least diff or tap width
@@ -99,7 +97,7 @@ MET3_ENC_VIA2 = 0.065       # m3.4: met3 enclosure of via2
 MET3_W = 0.30               # m3.1
 MET3_SPACE = 0.30           # m3.2
 
-# Bipolar devices with models in the kit: emitter side of each, in um.
+# Emitter side of each PNP the kit has a model for
 PNP_EMITTERS = {
     "sky130_fd_pr__pnp_05v5_W0p68L0p68": 0.68,
     "sky130_fd_pr__pnp_05v5_W3p40L3p40": 3.40,
@@ -111,7 +109,7 @@ class KitError(RuntimeError):
 
 
 def kit_root(kit: str = KIT) -> Path:
-    """The folder of an installed process kit under PDK_ROOT; a clear error if absent."""
+    """The folder of an installed process kit under PDK_ROOT."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError("PDK_ROOT is not set: the SKY130 process kit cannot be found")

@@ -1,4 +1,4 @@
-"""Shared fixtures: GDS views built into a temporary folder, read back with klayout.db."""
+"""Shared test fixtures."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -32,6 +32,7 @@ def labels(layout: kdb.Layout, top: kdb.Cell, layer: tech.Layer) -> dict[str, kd
 
 @pytest.fixture(scope="session")
 def array_layout(tmp_path_factory):
+    """The PNP array written to a scratch folder and read back with klayout.db."""
     from intratherm.primitives.pnp import pnp_array
 
     path = write_gds(pnp_array(), tmp_path_factory.mktemp("gds") / "pnp_array.gds")

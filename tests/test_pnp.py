@@ -1,4 +1,4 @@
-"""The unit PNP and the 3 x 3 `pnp_array`: device size, pitch, roles, ports, bad parameters."""
+"""PNP array layout."""
 from __future__ import annotations
 
 import functools
@@ -11,61 +11,61 @@ from intratherm import build, tech
 from intratherm.primitives import pnp
 from tests.conftest import ROOT, labels, region
 
-UM = 1000  # database units per um
+DBU_PER_UM = round(1 / tech.DBU)
 
 
 def emitters(layout, top):
     """p+ emitters: diffusion inside an n-well under the PNP marker."""
     well = region(layout, top, tech.NWELL) & region(layout, top, tech.PNPID)
-    return [p.bbox() for p in (region(layout, top, tech.DIFF) & well).each()]
+    return [emitter.bbox() for emitter in (region(layout, top, tech.DIFF) & well).each()]
 
 
 def test_emitters_are_exactly_3p40_square(array_layout):
     layout, top, _ = array_layout
     boxes = emitters(layout, top)
     assert len(boxes) == 9
-    assert {(b.width(), b.height()) for b in boxes} == {(3400, 3400)}
+    assert {(emitter.width(), emitter.height()) for emitter in boxes} == {(3400, 3400)}
 
 
 def test_units_sit_on_one_pitch(array_layout):
     layout, top, _ = array_layout
-    pitch = round(pnp.unit_geometry(pnp.W3P40).min_pitch * UM)
-    centres = sorted((b.center().x, b.center().y) for b in emitters(layout, top))
+    pitch = round(pnp.unit_geometry(pnp.W3P40).min_pitch * DBU_PER_UM)
+    centres = sorted((box.center().x, box.center().y) for box in emitters(layout, top))
     expected = sorted((i * pitch, j * pitch) for i in (-1, 0, 1) for j in (-1, 0, 1))
     assert centres == expected
 
 
 def test_minimum_pitch_is_set_by_nwell_spacing():
-    g = pnp.unit_geometry(pnp.W3P40)
-    # emitter 3.40, difftap.3 0.27, base tap 0.41, difftap.10 0.18 on each side; nwell.2a 1.27
-    assert g.nwell_half == pytest.approx(1.70 + 0.27 + 0.41 + 0.18)
-    assert g.min_pitch == pytest.approx(2 * 2.56 + 1.27)
+    unit = pnp.unit_geometry(pnp.W3P40)
+
+    # Half emitter 1.70, difftap.3 0.27, base tap 0.41, difftap.10 0.18, then nwell.2a 1.27
+    assert unit.nwell_half == pytest.approx(1.70 + 0.27 + 0.41 + 0.18)
+    assert unit.min_pitch == pytest.approx(2 * 2.56 + 1.27)
 
 
-def test_active_units_and_dummies_are_where_the_plan_puts_them(array_layout):
-    """Active units carry emitter metal; dummies have none (their emitter is tied in li1)."""
+def test_active_units_sit_west_east_north_south(array_layout):
+    """Active units carry emitter metal, and dummies have none (their emitter is tied in li1)."""
     layout, top, _ = array_layout
-    pitch = round(pnp.unit_geometry(pnp.W3P40).min_pitch * UM)
+    pitch = round(pnp.unit_geometry(pnp.W3P40).min_pitch * DBU_PER_UM)
     met1 = region(layout, top, tech.MET1)
     active = set()
-    for b in emitters(layout, top):
-        probe = kdb.Region(kdb.Box(b.center().x - 10, b.center().y - 10, b.center().x + 10, b.center().y + 10))
+    for emitter in emitters(layout, top):
+        centre = emitter.center()
+        probe = kdb.Region(kdb.Box(centre.x - 10, centre.y - 10, centre.x + 10, centre.y + 10))
         if not (probe & met1).is_empty():
-            active.add((b.center().x // pitch, b.center().y // pitch))
+            active.add((centre.x // pitch, centre.y // pitch))
     assert active == {(-1, 0), (1, 0), (0, 1), (0, -1)}
 
 
 def test_q_a_and_q_b_share_the_centroid_at_equal_radius():
-    g = pnp.unit_geometry(pnp.W3P40)
     sites = {role: [] for role in "AB"}
     for row, roles in enumerate(pnp.CROSS_ROLES):
-        for col, role in enumerate(roles):
+        for column, role in enumerate(roles):
             if role in sites:
-                sites[role].append((col - 1, 1 - row))
+                sites[role].append((column - 1, 1 - row))
     for units in sites.values():
-        assert [sum(c) for c in zip(*units)] == [0, 0]
+        assert [sum(axis) for axis in zip(*units)] == [0, 0]
         assert {x * x + y * y for x, y in units} == {1}
-    assert g.min_pitch > 0
 
 
 def test_ports_are_labelled_on_their_metal_in_the_top_cell(array_layout):
@@ -75,7 +75,7 @@ def test_ports_are_labelled_on_their_metal_in_the_top_cell(array_layout):
         found = labels(layout, top, tech.LABEL_OF[metal])
         assert port in found, f"{port} not labelled on {metal.name}"
         point = found[port]
-        x, y = round(point.x * UM), round(point.y * UM)
+        x, y = round(point.x * DBU_PER_UM), round(point.y * DBU_PER_UM)
         spot = kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))
         assert not (spot & region(layout, top, metal)).is_empty(), f"{port} label is off its metal"
 

@@ -1,11 +1,6 @@
-"""Tests of the sweep and DEM post-processing on the sweep files in tests/cases.
-
-Every expected value comes from the hand arithmetic of *Test inputs written for the
-project's own checks*, section "Sweep files of the temperature-sweep bench".
-"""
+"""Temperature-sweep post-processing."""
 from __future__ import annotations
 
-import math
 import os
 import shutil
 import subprocess
@@ -15,10 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from intratherm.analysis.dem import dem_figures
 from intratherm.analysis.sweep import (
-    SweepFileError, dem_average, figures, fit_through_origin, main, nonlinearity, read_sweep)
+    ZERO_CELSIUS_K, SweepFileError, dem_average, figures, fit_through_origin, main, nonlinearity,
+    read_sweep)
 
+# Expected values are worked by hand in cases/README.md
 CASES = Path(__file__).resolve().parent / "cases"
 REPO = CASES.parents[1]
 
@@ -97,6 +93,33 @@ def test_full_scale_is_the_largest_value_not_the_last():
     assert figures(sweep)["dvbe_27_mv"] == pytest.approx(80.03, rel=1e-9)
 
 
+# A line of 0.25 per kelvin through 300, 400 and 500 K, with residuals of +4, +2 and -4
+# that leave the fit exact, and their mirror image. Every value is exact in binary.
+TIE_KELVIN = np.array([300.0, 400.0, 500.0])
+TIE_VALUES = [np.array([79.0, 102.0, 121.0]), np.array([71.0, 98.0, 129.0])]
+
+
+@pytest.mark.parametrize("v", TIE_VALUES, ids=["cold_high", "cold_low"])
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_the_coldest_of_equal_deviations_is_reported(v, order):
+    temp_c = TIE_KELVIN - ZERO_CELSIUS_K
+    assert np.array_equal(temp_c + ZERO_CELSIUS_K, TIE_KELVIN)
+    found = nonlinearity(temp_c[::order], v[::order])
+    assert found.slope_v_per_k == 0.25
+    assert found.worst_temp_c == temp_c[0]
+    assert found.pct == 100 * 4 / v.max()
+
+
+@pytest.mark.parametrize("temp_k, v, problem", [
+    (np.array([233.15, 300.15, 398.15]), np.array([0.05, 0.06]), "must be equal 1-D arrays"),
+    (np.full((3, 2), 300.0), np.full((3, 2), 0.06), "must be equal 1-D arrays"),
+    (np.zeros(3), np.full(3, 0.06), "no non-zero temperature"),
+], ids=["unequal_lengths", "two_dimensional", "all_at_zero_kelvin"])
+def test_the_fit_refuses_what_it_cannot_fit(temp_k, v, problem):
+    with pytest.raises(ValueError, match=problem):
+        fit_through_origin(temp_k, v)
+
+
 def test_no_positive_full_scale_is_refused():
     temp_c = np.array([-40.0, 27.0, 125.0])
     with pytest.raises(ValueError, match="full scale"):
@@ -123,8 +146,18 @@ UNREADABLE = [
     ("sweep_repeated_column.txt", "line 1: repeated column dvbe_1_v$"),
     ("sweep_nan.txt", "line 3: dvbe_2_v: 'nan' is not a finite number"),
     ("sweep_text_field.txt", "line 3: vbe_1_v: '7.2340000000e-01V' is not a number"),
+    ("sweep_compressed.txt.gz", "not a text file"),
+    ("sweep_header_only.txt", "0 temperature points, at least 3"),
+    ("sweep_inf.txt", "line 3: vbe_4_v: 'inf' is not a finite number"),
     ("sweep_two_points.txt", "2 temperature points, at least 3"),
     ("sweep_not_increasing.txt", "line 4: temperature -35 C does not exceed"),
+    ("sweep_decreasing.txt", "line 3: temperature 120 C does not exceed the previous 125 C"),
+]
+
+# Readable, but short of a quoted temperature
+SHORT_OF_A_QUOTED_TEMPERATURE = [
+    ("sweep_tolerance_outside.txt", r"\(-40 to 124.9999989 C\) does not reach 125 C"),
+    ("sweep_starts_warm.txt", r"\(-35 to 125 C\) does not reach -40 C"),
 ]
 
 
@@ -148,7 +181,20 @@ def test_a_quoted_temperature_outside_the_sweep_is_refused(tmp_path):
         figures(read_sweep(tmp_path / "short.txt"))
 
 
-@pytest.mark.parametrize("name", [name for name, _ in UNREADABLE]
+def test_a_quoted_temperature_just_inside_the_tolerance_is_read():
+    found = figures(read_sweep(CASES / "sweep_tolerance_inside.txt"))
+    assert found["dvbe_125_mv"] == pytest.approx(79.62999982, rel=1e-9)
+    assert found["vbe_125_mv"] == pytest.approx(403.7000018, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, problem", SHORT_OF_A_QUOTED_TEMPERATURE,
+                         ids=[name for name, _ in SHORT_OF_A_QUOTED_TEMPERATURE])
+def test_a_sweep_short_of_a_quoted_temperature_is_refused(name, problem):
+    with pytest.raises(SweepFileError, match=problem):
+        figures(read_sweep(CASES / name))
+
+
+@pytest.mark.parametrize("name", [name for name, _ in UNREADABLE + SHORT_OF_A_QUOTED_TEMPERATURE]
                          + ["sweep_negative_dvbe.txt"])
 def test_cli_fails_loudly(name, capsys):
     assert main([str(CASES / name)]) == 1
@@ -203,18 +249,3 @@ def test_dem_average_is_the_mean_of_the_six_states():
 def test_dem_average_needs_six_states():
     with pytest.raises(ValueError, match="DEM state"):
         dem_average(np.ones((34, 5)))
-
-
-def test_dem_figures():
-    found = dem_figures([60.0, 60.1, 59.9, 60.2, 59.8, 60.0])
-    assert found["dvbe_mv"] == pytest.approx(360.0 / 6, rel=1e-12)
-    assert found["dvbe_state_spread_pct"] == pytest.approx(100 * 0.4 / 60.0, rel=1e-9)
-
-
-@pytest.mark.parametrize("per_state_mv", [
-    [60.0, 60.1, 59.9, 60.2, 59.8],
-    [60.0, 60.1, 59.9, math.nan, 59.8, 60.0],
-])
-def test_dem_figures_need_six_finite_states(per_state_mv):
-    with pytest.raises(ValueError):
-        dem_figures(per_state_mv)

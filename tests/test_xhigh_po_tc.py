@@ -1,14 +1,4 @@
-"""DR-3 of the design review of the plan: ngspice drops the temperature coefficient of
-sky130_fd_pr__res_xhigh_po.
-
-The body of the kit's xhigh_po card is a behavioural resistor, r = {expression in
-v(t1, t2) and v(sub, r1)}, and ngspice leaves the tc1/tc2 of its model card out of it.
-Only the two heads follow temperature; they are plain model resistors and about 0.3 % of
-R at this length. One res_xhigh_po_0p69 segment is simulated at -40, 27 and 125 C at tt.
-The card's tc1, tc2 and tnom are read from the kit, from the files that the `tt` section
-of the model library includes, and ngspice evaluates them in the same deck, with the
-corner's parameters.
-"""
+"""Temperature coefficient of res_xhigh_po in ngspice."""
 from __future__ import annotations
 
 import os
@@ -19,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-KIT_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"   # under $PDK_ROOT
+MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"   # under $PDK_ROOT
 CORNER = "tt"
 DEVICE = "sky130_fd_pr__res_xhigh_po"       # the scalable card
 SEGMENT = "sky130_fd_pr__res_xhigh_po_0p69"  # the fixed-width segment: pins r0 r1 sub
@@ -38,14 +28,14 @@ def resistance_name(temp_c: int) -> str:
     return f"r_{'m' if temp_c < 0 else ''}{abs(temp_c)}c"
 
 
-def kit_lib() -> Path:
+def model_library() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
         pytest.fail("PDK_ROOT is not set, so the SKY130 kit cannot be found")
-    lib = Path(root) / KIT_LIB
-    if not lib.is_file():
-        pytest.fail(f"the kit's model library is missing: {lib}")
-    return lib
+    library = Path(root) / MODEL_LIBRARY
+    if not library.is_file():
+        pytest.fail(f"the kit's model library is missing: {library}")
+    return library
 
 
 def logical_lines(path: Path) -> list[str]:
@@ -62,11 +52,11 @@ def logical_lines(path: Path) -> list[str]:
     return lines
 
 
-def section_files(lib: Path, section: str) -> list[Path]:
+def section_files(library: Path, section: str) -> list[Path]:
     """The files that `.lib LIB SECTION` includes, in order."""
     files: list[Path] = []
     inside = False
-    for line in logical_lines(lib):
+    for line in logical_lines(library):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".lib" and words[1:] == [section]:
@@ -74,15 +64,19 @@ def section_files(lib: Path, section: str) -> list[Path]:
         elif inside and keyword == ".endl":
             return files
         elif inside and keyword == ".include":
-            files.append(lib.parent / words[1].strip("\"'"))
-    pytest.fail(f"{lib}: no complete section '.lib {section}' ... '.endl'")
+            files.append(library.parent / words[1].strip("\"'"))
+    pytest.fail(f"{library}: no complete section '.lib {section}' ... '.endl'")
 
 
-def body_card(lib: Path) -> dict[str, str]:
-    """tc1, tc2 and tnom of the xhigh_po body's model card, as the kit writes them."""
-    for path in section_files(lib, CORNER):
+def body_card(library: Path) -> dict[str, str]:
+    """tc1, tc2 and tnom of the xhigh_po body's model card, as the corner's files write them.
+
+    The body is a behavioural resistor, r = {expression in v(t1, t2) and v(sub, r1)}, and
+    ngspice leaves the card's tc1 and tc2 out of it.
+    """
+    for path in section_files(library, CORNER):
         if not path.is_file():
-            pytest.fail(f"'.lib {CORNER}' of {lib} includes a missing file: {path}")
+            pytest.fail(f"'.lib {CORNER}' of {library} includes a missing file: {path}")
         lines = logical_lines(path)
         heads = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", DEVICE]]
         if not heads:
@@ -104,17 +98,18 @@ def body_card(lib: Path) -> dict[str, str]:
         if missing:
             pytest.fail(f"{path}: the card {model} of {DEVICE} gives no {', '.join(missing)}")
         return {term: terms[term] for term in CARD_TERMS}
-    pytest.fail(f"no file of '.lib {lib} {CORNER}' defines {DEVICE}")
+    pytest.fail(f"no file of '.lib {library} {CORNER}' defines {DEVICE}")
 
 
-def deck(lib: Path, card: dict[str, str]) -> str:
+def deck(library: Path, card: dict[str, str]) -> str:
+    """One segment at each temperature, and the card's terms evaluated at the corner."""
     runs = "\n".join(f"set temp = {temp}\nop\nlet {resistance_name(temp)} = v(r0) / (-i(vforce))\n"
                      f"print {resistance_name(temp)}" for temp in TEMPS_C)
     card_params = "\n".join(f".param card_{term} = {card[term]}\n"
                             f"Vcard_{term} card_{term} 0 {{card_{term}}}" for term in CARD_TERMS)
     card_prints = "\n".join(f"let {term} = v(card_{term})" for term in CARD_TERMS)
-    return f"""res_xhigh_po_0p69 segment over temperature (DR-3)
-.lib {lib} {CORNER}
+    return f"""res_xhigh_po_0p69 segment over temperature
+.lib {library} {CORNER}
 * the body card's temperature terms, evaluated with the corner's parameters
 {card_params}
 * substrate on the grounded end, where the card's substrate term is neutral
@@ -130,7 +125,7 @@ print {' '.join(CARD_TERMS)}
 
 
 def simulate(text: str, folder: Path) -> dict[str, float]:
-    """Runs the deck in its own folder and returns every 'name = value' that it prints."""
+    """Run the deck in its own folder and return every 'name = value' that it prints."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
@@ -161,8 +156,8 @@ def simulate(text: str, folder: Path) -> dict[str, float]:
 
 @pytest.fixture(scope="module")
 def segment(tmp_path_factory) -> dict[str, float]:
-    lib = kit_lib()
-    return simulate(deck(lib, body_card(lib)), tmp_path_factory.mktemp("xhigh_po_tc"))
+    library = model_library()
+    return simulate(deck(library, body_card(library)), tmp_path_factory.mktemp("xhigh_po_tc"))
 
 
 def ratios_to_nominal(segment: dict[str, float]) -> dict[int, float]:
@@ -170,22 +165,18 @@ def ratios_to_nominal(segment: dict[str, float]) -> dict[int, float]:
     return {temp: segment[resistance_name(temp)] / nominal for temp in TEMPS_C if temp != NOMINAL_C}
 
 
-# raises=AssertionError: only the comparison may be the expected failure; a run that
-# fails or prints nothing is an error (pytest.fail), never an xfail.
+# Expect only the comparison to fail. A run that fails or prints nothing is an error
+# (pytest.fail), never an xfail.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="DR-3: ngspice drops res_xhigh_po's temperature coefficient; "
+                   reason="ngspice drops res_xhigh_po's temperature coefficient, so the "
                           "simulated Rb is flat over temperature")
 def test_xhigh_po_follows_its_card_temperature_coefficient(segment):
     """R(-40 C)/R(27 C) and R(125 C)/R(27 C) within 1 % of the body card's quadratic.
 
-    Reference temperature: the card's own tnom = 25 C, not 27 C. The body card gives
-    tnom (and no tref), and tnom is a parameter of ngspice's resistor model, honoured
-    when a card sets it; only tref, as on the metal cards, is dropped with a warning and
-    leaves ngspice's TNOM of 27 C. So the card predicts R(T) proportional to
-    1 + tc1 (T - tnom) + tc2 (T - tnom)^2, and the ratio to 27 C is that polynomial at T
-    over its value at 27 C (0.995 at tt, so taking 27 C as reference would be off by 0.5 %).
-    The body's card stands for the whole segment: the heads' own TC moves the ratios by
-    less than 0.1 %.
+    The card's quadratic is taken about its own tnom of 25 C, which ngspice honours (only
+    tref, as on the metal cards, is dropped). Its value at 27 C is 0.995 at tt, so the
+    ratio is the quadratic at T over the quadratic at 27 C. The heads' own TC moves the
+    ratios by less than 0.1 %, so the body's card stands for the whole segment.
     """
     tc1, tc2, tnom = (segment[term] for term in CARD_TERMS)
 
@@ -197,10 +188,11 @@ def test_xhigh_po_follows_its_card_temperature_coefficient(segment):
 
 
 def test_xhigh_po_is_flat_over_temperature_in_ngspice(segment):
-    """The present behaviour behind DR-3: R(-40 C) and R(125 C) within 0.5 % of R(27 C).
+    """R(-40 C) and R(125 C) within 0.5 % of R(27 C), as ngspice simulates today.
 
-    This fails the day ngspice applies the card's TC; the xfail above then passes as
-    well (a strict XPASS), and both go back to DR-3.
+    Only the two heads follow temperature, and they are about 0.3 % of R at this length.
+    This fails the day ngspice applies the card's TC, and the xfail above then passes as
+    well (a strict XPASS), so both must be revisited together.
     """
     flat = {temp: 1.0 for temp in TEMPS_C if temp != NOMINAL_C}
     assert ratios_to_nominal(segment) == pytest.approx(flat, abs=FLAT_TOLERANCE)

@@ -1,1 +1,1 @@
-"""Post-processing of the bench outputs: the figures that sign-off compares with its limits."""
+"""Post-processing of bench outputs."""

@@ -1,27 +1,4 @@
-"""Figures of the temperature-sweep bench: DEM-averaged dVBE, its linearity, VBE.
-
-The bench (architecture, sections 2 and 7) runs one DC temperature sweep per DEM state
-k = 0..5, -40 to 125 C, and writes `dvbe_sweep.txt` into its run folder: a header line of
-column names, then one row per temperature, fields separated by blanks.  Columns, in any
-order (others are ignored): temp_c, dvbe_0_v .. dvbe_5_v, vbe_0_v .. vbe_5_v, where
-vbe_k_v is the emitter voltage of the 1-unit BJT in state k.
-
-Linearity
-    v(T) is the DEM average of dVBE.  Full scale FS is the largest v of the sweep.  A
-    least-squares line through the origin with T in kelvin, a = sum(T_K v) / sum(T_K^2),
-    is the ideal PTAT line; the figure is 100 * max |v - a T_K| / FS, in %.
-
-Cannot run (SweepFileError, never a pass)
-    a missing, empty or non-text file, a missing or repeated column, a row with the wrong
-    number of fields, a field that is not a finite number, fewer than 3 temperatures,
-    temperatures not strictly increasing, and (for the figures) a sweep that does not
-    reach -40 or 125 C.  A DEM-averaged dVBE that is nowhere positive has no full scale: ValueError,
-    and the command line reports it as an ERROR like the others.
-
-Usage: python -m intratherm.analysis.sweep [FILE]     (default $SIGNOFF_DIR/dvbe_sweep.txt)
-    exit 0  one line `name = value` per figure
-    exit 1  sweep: ERROR <why the figures could not be made>, on stderr
-"""
+"""Temperature-sweep figures."""
 from __future__ import annotations
 
 import argparse
@@ -36,12 +13,14 @@ import numpy as np
 DEM_STATES = 6
 ZERO_CELSIUS_K = 273.15
 MIN_POINTS = 3
-# Temperatures at which the datasheet quotes dVBE and VBE, keyed by the suffix of the figure.
-# 27 C falls between two points of a 5 C sweep: it is read by linear interpolation between
-# its neighbours (25 and 30 C), which over 5 K misses VBE's curvature by microvolts.
+SWEEP_FILE = "dvbe_sweep.txt"
+
+# Quoted temperatures by figure suffix. 27 C lies between two points of a 5 C sweep and
+# is interpolated linearly, which misses VBE's curvature over 5 K by microvolts.
 QUOTED_TEMPS_C = {"m40": -40.0, "27": 27.0, "125": 125.0}
-# How far outside the swept range a quoted temperature may lie and still count as inside:
-# it absorbs only the rounding of the deck's temperature printout.
+
+# A quoted temperature this far outside the sweep still counts as inside. It absorbs
+# only the rounding of the deck's temperature printout.
 TEMP_MATCH_C = 1e-6
 
 TEMP_COLUMN = "temp_c"
@@ -57,7 +36,7 @@ class SweepFileError(Exception):
 class Sweep:
     temp_c: np.ndarray   # (n,)
     dvbe_v: np.ndarray   # (n, DEM_STATES)
-    vbe_v: np.ndarray    # (n, DEM_STATES)
+    vbe_v: np.ndarray    # (n, DEM_STATES), emitter of the 1-unit BJT
 
 
 @dataclass(frozen=True)
@@ -69,7 +48,12 @@ class Nonlinearity:
 
 
 def read_sweep(path: str | Path) -> Sweep:
-    """Read the bench's sweep file; raise SweepFileError naming the first problem."""
+    """Read the bench's sweep file; raise SweepFileError naming the first problem.
+
+    The bench runs a transient at each temperature, steps through the DEM states and
+    writes a header line of column names, then one row per temperature, fields separated
+    by blanks. Columns may come in any order, and others are ignored.
+    """
     path = Path(path)
     try:
         text = path.read_bytes().decode("utf-8")
@@ -78,11 +62,13 @@ def read_sweep(path: str | Path) -> Sweep:
     except UnicodeDecodeError as error:
         raise SweepFileError(f"{path}: not a text file") from error
 
+    # Split into fields, skipping blank lines
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     lines = [(number, fields) for number, fields in lines if fields]
     if not lines:
         raise SweepFileError(f"{path}: empty file")
 
+    # Find the columns
     (header_line, header), rows = lines[0], lines[1:]
     repeated = sorted({name for name in header if header.count(name) > 1})
     if repeated:
@@ -93,6 +79,7 @@ def read_sweep(path: str | Path) -> Sweep:
         raise SweepFileError(f"{path}: line {header_line}: missing column {', '.join(missing)}")
     indices = [header.index(name) for name in wanted]
 
+    # Read every row
     table = np.empty((len(rows), len(wanted)))
     for row, (number, fields) in enumerate(rows):
         if len(fields) != len(header):
@@ -101,13 +88,14 @@ def read_sweep(path: str | Path) -> Sweep:
         for column, index in enumerate(indices):
             table[row, column] = _finite(fields[index], f"{path}: line {number}: {header[index]}")
 
+    # Check the temperatures
     if len(rows) < MIN_POINTS:
         raise SweepFileError(f"{path}: {len(rows)} temperature points, at least {MIN_POINTS} needed")
     temp_c = table[:, 0]
     for row in range(1, len(rows)):
         if not temp_c[row] > temp_c[row - 1]:
-            raise SweepFileError(f"{path}: line {rows[row][0]}: temperature {temp_c[row]:g} C "
-                                 f"does not exceed the previous {temp_c[row - 1]:g} C")
+            raise SweepFileError(f"{path}: line {rows[row][0]}: temperature {temp_c[row]:.10g} C "
+                                 f"does not exceed the previous {temp_c[row - 1]:.10g} C")
     return Sweep(temp_c=temp_c,
                  dvbe_v=table[:, 1:1 + DEM_STATES],
                  vbe_v=table[:, 1 + DEM_STATES:])
@@ -146,7 +134,8 @@ def fit_through_origin(temp_k: np.ndarray, v: np.ndarray) -> float:
 def nonlinearity(temp_c: np.ndarray, v: np.ndarray) -> Nonlinearity:
     """Largest deviation of v from its line through the origin (T in kelvin), % of full scale.
 
-    On equal deviations the coldest temperature is reported.
+    v is the DEM-averaged dVBE, and full scale is its largest value over the sweep. On
+    equal deviations the coldest temperature is reported.
     """
     temp_c, v = np.asarray(temp_c, dtype=float), np.asarray(v, dtype=float)
     temp_k = temp_c + ZERO_CELSIUS_K
@@ -154,8 +143,10 @@ def nonlinearity(temp_c: np.ndarray, v: np.ndarray) -> Nonlinearity:
     full_scale = float(v.max())
     if not full_scale > 0.0:
         raise ValueError(f"full scale {full_scale:g} V is not positive: no PTAT voltage to judge")
+
+    # Find the worst point, the coldest of equals
     deviation = np.abs(v - slope * temp_k)
-    worst = int(np.argmax(deviation))
+    worst = min(np.flatnonzero(deviation == deviation.max()), key=lambda index: temp_c[index])
     return Nonlinearity(pct=100.0 * float(deviation[worst]) / full_scale,
                         worst_temp_c=float(temp_c[worst]),
                         slope_v_per_k=slope,
@@ -172,16 +163,18 @@ def figures(sweep: Sweep) -> dict[str, float]:
         "dvbe_worst_temp_c": linearity.worst_temp_c,
         "dvbe_slope_uv_per_k": linearity.slope_v_per_k * 1e6,
     }
-    for suffix, temp in QUOTED_TEMPS_C.items():
-        result[f"dvbe_{suffix}_mv"] = _value_at(sweep.temp_c, dvbe, temp) * 1e3
-        result[f"vbe_{suffix}_mv"] = _value_at(sweep.temp_c, vbe, temp) * 1e3
+
+    # Read dVBE and VBE at the quoted temperatures
+    for suffix, quoted_c in QUOTED_TEMPS_C.items():
+        result[f"dvbe_{suffix}_mv"] = _value_at(sweep.temp_c, dvbe, quoted_c) * 1e3
+        result[f"vbe_{suffix}_mv"] = _value_at(sweep.temp_c, vbe, quoted_c) * 1e3
     return result
 
 
 def _value_at(temp_c: np.ndarray, v: np.ndarray, wanted_c: float) -> float:
     """v at a quoted temperature: the point itself, or linear between its two neighbours."""
     if not temp_c[0] - TEMP_MATCH_C <= wanted_c <= temp_c[-1] + TEMP_MATCH_C:
-        raise SweepFileError(f"the sweep ({temp_c[0]:g} to {temp_c[-1]:g} C) does not "
+        raise SweepFileError(f"the sweep ({temp_c[0]:.10g} to {temp_c[-1]:.10g} C) does not "
                              f"reach {wanted_c:g} C")
     return float(np.interp(wanted_c, temp_c, v))
 
@@ -189,9 +182,10 @@ def _value_at(temp_c: np.ndarray, v: np.ndarray, wanted_c: float) -> float:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m intratherm.analysis.sweep",
-        description="Figures of the temperature-sweep bench: DEM-averaged dVBE, linearity, VBE.")
+        description="Print the figures of the sweep bench, one `name = value` line each. "
+                    "Exit status 1, with the reason on stderr, when they cannot be made.")
     parser.add_argument("file", nargs="?", type=Path,
-                        help="sweep file (default: $SIGNOFF_DIR/dvbe_sweep.txt)")
+                        help=f"sweep file (default: $SIGNOFF_DIR/{SWEEP_FILE})")
     args = parser.parse_args(argv)
     try:
         path = args.file or _default_file()
@@ -216,7 +210,7 @@ def _default_file() -> Path:
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SweepFileError("no FILE given and SIGNOFF_DIR is not set")
-    return Path(folder) / "dvbe_sweep.txt"
+    return Path(folder) / SWEEP_FILE
 
 
 if __name__ == "__main__":

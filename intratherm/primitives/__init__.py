@@ -1,1 +1,1 @@
-"""Layout primitives: each a function of its parameters that returns a gdstk cell."""
+"""Layout primitives."""
