@@ -23,9 +23,9 @@ XSW4  vdd 0 u4 d4 ea eb dem_switch
 XSW5  vdd 0 u5 d5 ea eb dem_switch
 
 * added wiring capacitance, zero unless swept
+* Put the gate line's share on the mirror side, so that the step still follows T/(1+T).
 .param wire_c = 0
-CWPG pg 0 {2*wire_c}
-CWPA pg_amp 0 {wire_c}
+CWPG pg 0 {3*wire_c}
 CWA e1 0 {wire_c}
 CWB rt 0 {wire_c}
 

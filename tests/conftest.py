@@ -1,6 +1,9 @@
 """Shared test fixtures."""
 from __future__ import annotations
 
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -39,3 +42,13 @@ def array_layout(tmp_path_factory):
     layout = kdb.Layout()
     layout.read(str(path))
     return layout, layout.top_cell(), path
+
+
+def run_module(module: str, *args: str, signoff_dir: Path | None = None) -> subprocess.CompletedProcess:
+    """Run a post-processing command as signoff does, with SIGNOFF_DIR set or unset."""
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if signoff_dir is not None:
+        env["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run([sys.executable, "-m", module, *args],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -12,8 +11,11 @@ import numpy as np
 import pytest
 
 from intratherm.analysis.stb import (
-    LoopGainFileError, ResponseError, figures, main, phase_crossovers, read_loop_gain,
+    SETTLING_SPANS, LoopGain, LoopGainFileError, ResponseError, closed_loop_turns, figures, main,
+    overshoot_pct, phase_crossovers, predicted_overshoot_pct, read_loop_gain, step_response,
     unity_crossings)
+
+from tests.conftest import run_module
 
 CASES = Path(__file__).resolve().parent / "cases"
 REPO = CASES.parents[1]
@@ -233,7 +235,154 @@ def test_a_folder_is_refused(tmp_path):
         read_loop_gain(tmp_path)
 
 
-@pytest.mark.parametrize("name", [name for name, _ in UNREADABLE + NO_MARGIN])
+# Step overshoot of T/(1+T) worked by hand, with the prediction's allowance
+# The lines drawn between rows 0.05 decade apart flatten the resonance of H, so the prediction
+# reads 0.08, 0.13 and 0.37 pp low on these files.
+OVERSHOOT_EXACT = {
+    "stb_second_order_ringing.txt": (60.172279, 0.2),
+    "stb_second_order_damped.txt": (16.303353, 0.2),
+    "stb_hand.txt": (54.267530, 0.5),
+}
+SECOND_ORDER_GAIN = {"stb_second_order_ringing.txt": 1000.0, "stb_second_order_damped.txt": 3.0}
+
+
+def response_of(name):
+    loop = read_loop_gain(CASES / name)
+    ugf_hz = unity_crossings(loop)[0].frequency_hz
+    return step_response(loop, SETTLING_SPANS / (2 * math.pi * ugf_hz))
+
+
+@pytest.mark.parametrize("name", list(OVERSHOOT_EXACT))
+def test_predicted_overshoot_matches_the_exact_step(name):
+    value, tolerance = OVERSHOOT_EXACT[name]
+    found = predicted_overshoot_pct(read_loop_gain(CASES / name))
+    assert found == pytest.approx(value, abs=tolerance)
+
+
+@pytest.mark.parametrize("name", list(SECOND_ORDER_GAIN))
+def test_final_value_is_the_closed_loop_gain_at_dc(name):
+    gain = SECOND_ORDER_GAIN[name]
+    _, _, final = response_of(name)
+    assert final == pytest.approx(gain / (1 + gain), abs=1e-8)
+
+
+def doubled(response, final):
+    return overshoot_pct(2 * response, final)
+
+
+def halved(response, final):
+    return overshoot_pct(response / 2, final)
+
+
+def final_of_one(response, final):
+    return overshoot_pct(response, 1.0)
+
+
+def inverted(response, final):
+    return overshoot_pct(-response, final)
+
+
+@pytest.mark.parametrize("name", list(SECOND_ORDER_GAIN))
+@pytest.mark.parametrize("slip", [doubled, halved, final_of_one, inverted])
+def test_each_slip_misses_the_exact_step(slip, name):
+    """A final value of 1 moves the ringing case by 0.24 pp, every other slip by more than 10 pp."""
+    value, tolerance = OVERSHOOT_EXACT[name]
+    _, response, final = response_of(name)
+    assert slip(response, final) != pytest.approx(value, abs=tolerance)
+
+
+def test_overdamped_loop_prints_no_overshoot(capsys):
+    """Three real closed-loop poles: the step rises without overshoot."""
+    _, response, final = response_of("stb_overdamped.txt")
+    assert 0 < 100 * (response.max() - final) / final < 0.01, "the case no longer tests the floor"
+    assert main([str(CASES / "stb_overdamped.txt")]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "predicted_overshoot_pct = 0"
+
+
+@pytest.mark.parametrize("response", [[0.0, 1.2, 0.9, 1.1, 1.0], [0.0, 1.1, 0.9, 1.2, 1.0]])
+def test_overshoot_is_the_greatest_peak_in_either_order(response):
+    assert overshoot_pct(np.array(response), 1.0) == pytest.approx(20.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("peak, found", [
+    (0.75 * (1 + 1.01e-4), 0.0101),
+    (0.75 * (1 + 0.99e-4), 0.0),
+    (0.75 * 0.99, 0.0),
+])
+def test_overshoot_either_side_of_the_resolution(peak, found):
+    overshoot = overshoot_pct(np.array([0.0, peak, 0.75]), 0.75)
+    assert overshoot == pytest.approx(found, abs=1e-9)
+    assert math.copysign(1.0, overshoot) == 1.0
+    assert f"{overshoot:.6g}" == f"{found:.6g}"
+
+
+@pytest.mark.parametrize("final", [0.0, -0.75])
+def test_overshoot_of_a_final_value_that_is_not_positive_is_refused(final):
+    with pytest.raises(ResponseError, match="is not positive"):
+        overshoot_pct(np.array([0.0, 0.8, 0.75]), final)
+
+
+def test_barely_stable_loop_is_predicted():
+    """PM = +1 deg: the rows miss the sharp resonance of H, so the prediction reads 4.2 pp high."""
+    loop = read_loop_gain(CASES / "stb_barely_stable.txt")
+    assert closed_loop_turns(loop) == 0
+    assert predicted_overshoot_pct(loop) == pytest.approx(85.019981, abs=5.0)
+
+
+UNSTABLE = ["stb_barely_unstable.txt", "stb_wrapped.txt", "stb_dc_phase_inside.txt"]
+
+
+@pytest.mark.parametrize("name", UNSTABLE)
+def test_unstable_closed_loop_is_refused(name):
+    loop = read_loop_gain(CASES / name)
+    assert closed_loop_turns(loop) == -1
+    with pytest.raises(ResponseError, match="turns 1 time about the origin .* unstable"):
+        predicted_overshoot_pct(loop)
+
+
+def test_loop_gain_of_minus_one_is_refused():
+    loop = read_loop_gain(CASES / "stb_hand.txt")
+    t = loop.t.copy()
+    t[104] = -1.0
+    with pytest.raises(ResponseError, match="T is -1 at 158489 Hz: .* on the imaginary axis"):
+        predicted_overshoot_pct(LoopGain(frequency_hz=loop.frequency_hz, t=t))
+
+
+def hand_rows_ending_at(level_db):
+    """The hand case up to 708 kHz, its last row scaled to level_db."""
+    loop = read_loop_gain(CASES / "stb_hand.txt")
+    t = loop.t[:118].copy()
+    t[-1] *= 10 ** ((level_db - loop.magnitude_db[117]) / 20)
+    return LoopGain(frequency_hz=loop.frequency_hz[:118], t=t)
+
+
+def test_sweep_ending_just_below_minus_40_db_is_predicted():
+    """Stopping at -40 dB moves the hand case's prediction by 0.02 pp."""
+    found = predicted_overshoot_pct(hand_rows_ending_at(-40.01))
+    assert found == pytest.approx(predicted_overshoot_pct(read_loop_gain(CASES / "stb_hand.txt")),
+                                  abs=0.05)
+
+
+def test_sweep_ending_just_above_minus_40_db_is_refused():
+    with pytest.raises(ResponseError, match=r"\|T\| is still -39.99 dB .* ends too soon"):
+        predicted_overshoot_pct(hand_rows_ending_at(-39.99))
+
+
+# Readable files that the command line refuses, for their margins or their step
+CLI_REFUSED = ["stb_second_order_ringing.txt", "stb_second_order_damped.txt"]
+
+
+@pytest.mark.parametrize("name", UNSTABLE)
+def test_cli_prints_the_margins_of_an_unstable_loop(name, capsys):
+    assert main([str(CASES / name)]) == 0
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(printed["pm_deg"]) < 0
+    assert "predicted_overshoot_pct" not in printed
+    assert captured.err.startswith("stb: note: no overshoot predicted")
+
+
+@pytest.mark.parametrize("name", [name for name, _ in UNREADABLE + NO_MARGIN] + CLI_REFUSED)
 def test_cli_fails_loudly(name, capsys):
     assert main([str(CASES / name)]) == 1
     captured = capsys.readouterr()
@@ -247,13 +396,8 @@ def test_cli_fails_without_file_or_signoff_dir(monkeypatch, capsys):
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
-def run_cli(*args: str, signoff_dir: Path | None = None) -> subprocess.CompletedProcess:
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if signoff_dir is not None:
-        env["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, "-m", "intratherm.analysis.stb", *args],
-                          cwd=REPO, env=env, capture_output=True, text=True, timeout=60)
+def run_cli(*args: str, signoff_dir: Path | None = None):
+    return run_module("intratherm.analysis.stb", *args, signoff_dir=signoff_dir)
 
 
 def test_cli_reads_the_run_folder(tmp_path):
@@ -267,6 +411,7 @@ def test_cli_reads_the_run_folder(tmp_path):
         "pm_deg = 27.2258",
         "gm_db = 6.04309",
         "phase_crossover_khz = 173.303",
+        "predicted_overshoot_pct = 53.8969",
     ]
 
 

@@ -1,10 +1,7 @@
 """Temperature-sweep post-processing."""
 from __future__ import annotations
 
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +12,8 @@ from intratherm.analysis.sweep import (
     read_sweep)
 
 # Expected values are worked by hand in cases/README.md
+from tests.conftest import run_module
+
 CASES = Path(__file__).resolve().parent / "cases"
 REPO = CASES.parents[1]
 
@@ -209,13 +208,8 @@ def test_cli_fails_without_file_or_signoff_dir(monkeypatch, capsys):
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
-def run_cli(*args: str, signoff_dir: Path | None = None) -> subprocess.CompletedProcess:
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    if signoff_dir is not None:
-        env["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, "-m", "intratherm.analysis.sweep", *args],
-                          cwd=REPO, env=env, capture_output=True, text=True, timeout=60)
+def run_cli(*args: str, signoff_dir: Path | None = None):
+    return run_module("intratherm.analysis.sweep", *args, signoff_dir=signoff_dir)
 
 
 def test_cli_reads_the_run_folder(tmp_path):

@@ -2,14 +2,15 @@
 from __future__ import annotations
 
 import argparse
-import math
-import os
 import sys
 from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
 import numpy as np
+
+from .command import fail, print_figures, read_columns, run_file
+from scipy.special import sici
 
 FREQUENCY_COLUMN = "frequency"
 REAL_COLUMN = "t_re"
@@ -24,6 +25,17 @@ DC_PHASE_LIMIT_DEG = 90.0
 # of 180 deg counts: -180, -540, ... and, for a phase that leads, +180.
 CROSSOVER_PHASE_DEG = 180.0
 TURN_DEG = 360.0
+
+# Step response of T/(1+T)
+RESPONSE_POINTS = 40_000
+TAIL_DB = -60.0
+SWEEP_END_DB = -40.0
+SETTLING_SPANS = 30.0
+TIME_BLOCK = 32
+TIME_POINTS = TIME_BLOCK * TIME_BLOCK
+# The straight lines drawn between rows leave a settled response a few 1e-3 % above its final
+# value, so an overshoot below this is reported as none.
+OVERSHOOT_RESOLUTION_PCT = 0.01
 
 
 class LoopGainFileError(Exception):
@@ -68,47 +80,13 @@ class Crossing:
 def read_loop_gain(path: str | Path) -> LoopGain:
     """Read the bench's wrdata file, or raise LoopGainFileError naming the first problem."""
     path = Path(path)
-    try:
-        text = path.read_bytes().decode("utf-8")
-    except OSError as error:
-        raise LoopGainFileError(f"{path}: cannot read: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise LoopGainFileError(f"{path}: not a text file") from error
-    if "\0" in text:
-        raise LoopGainFileError(f"{path}: not a text file")
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise LoopGainFileError(f"{path}: empty file")
-
-    # Check the header
-    (header_line, header), rows = lines[0], lines[1:]
-    if all(_is_number(field) for field in header):
-        raise LoopGainFileError(f"{path}: line {header_line}: no header line, "
-                                f"the file begins with numbers")
-    repeated = sorted({name for name in header if header.count(name) > 1})
-    if repeated:
-        raise LoopGainFileError(f"{path}: line {header_line}: repeated column {', '.join(repeated)}")
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise LoopGainFileError(f"{path}: line {header_line}: missing column {', '.join(missing)}")
-    indices = [header.index(name) for name in COLUMNS]
-
-    # Read the rows
-    table = np.empty((len(rows), len(COLUMNS)))
-    for row, (number, fields) in enumerate(rows):
-        if len(fields) != len(header):
-            raise LoopGainFileError(f"{path}: line {number}: {len(fields)} fields, "
-                                    f"the header has {len(header)}")
-        for column, index in enumerate(indices):
-            table[row, column] = _finite(fields[index], f"{path}: line {number}: {header[index]}")
+    numbers, table = read_columns(path, COLUMNS, LoopGainFileError)
 
     # Check the frequencies and T
-    if len(rows) < MIN_ROWS:
-        raise LoopGainFileError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} needed")
+    if len(numbers) < MIN_ROWS:
+        raise LoopGainFileError(f"{path}: {len(numbers)} rows, at least {MIN_ROWS} needed")
     frequency = table[:, 0]
-    for row, (number, _) in enumerate(rows):
+    for row, number in enumerate(numbers):
         if not frequency[row] > 0.0:
             raise LoopGainFileError(f"{path}: line {number}: frequency {frequency[row]:g} Hz "
                                     f"is not positive")
@@ -120,22 +98,6 @@ def read_loop_gain(path: str | Path) -> LoopGain:
     return LoopGain(frequency_hz=frequency, t=table[:, 1] + 1j * table[:, 2])
 
 
-def _is_number(field: str) -> bool:
-    try:
-        float(field)
-    except ValueError:
-        return False
-    return True
-
-
-def _finite(field: str, where: str) -> float:
-    try:
-        value = float(field)
-    except ValueError:
-        raise LoopGainFileError(f"{where}: {field!r} is not a number") from None
-    if not math.isfinite(value):
-        raise LoopGainFileError(f"{where}: {field!r} is not a finite number")
-    return value
 
 
 def unity_crossings(loop: LoopGain) -> list[Crossing]:
@@ -170,18 +132,10 @@ def figures(loop: LoopGain) -> dict[str, float]:
     """DC gain, unity-gain frequency and the worst phase and gain margins."""
     magnitude = loop.magnitude_db
     phase = loop.phase_deg
-    lowest, highest = loop.frequency_hz[0], loop.frequency_hz[-1]
+    highest = loop.frequency_hz[-1]
 
     # Refuse a loop without margins
-    if magnitude[0] < UNITY_DB:
-        raise ResponseError(f"|T| is {10 ** (magnitude[0] / 20):.4g} ({magnitude[0]:.3f} dB) at the "
-                            f"lowest frequency {lowest:g} Hz, below 1: the loop has no gain")
-    if abs(phase[0]) > DC_PHASE_LIMIT_DEG:
-        raise ResponseError(f"phase of T is {phase[0]:.3f} deg at the lowest frequency {lowest:g} Hz, "
-                            f"outside +-{DC_PHASE_LIMIT_DEG:g} deg: positive feedback at DC")
-    if magnitude[-1] >= UNITY_DB:
-        raise ResponseError(f"|T| is still {10 ** (magnitude[-1] / 20):.4g} at the highest frequency "
-                            f"{highest:g} Hz: the sweep ends before unity gain")
+    _check_sweep(loop)
     crossovers = phase_crossovers(loop)
     if not crossovers:
         raise ResponseError(f"the phase never reaches -180 deg within the sweep (it ends at "
@@ -200,38 +154,131 @@ def figures(loop: LoopGain) -> dict[str, float]:
     }
 
 
+def _check_sweep(loop: LoopGain) -> None:
+    """Refuse a loop without gain at the lowest frequency, or one the sweep leaves above unity."""
+    magnitude = loop.magnitude_db
+    phase = loop.phase_deg
+    lowest, highest = loop.frequency_hz[0], loop.frequency_hz[-1]
+    if magnitude[0] < UNITY_DB:
+        raise ResponseError(f"|T| is {10 ** (magnitude[0] / 20):.4g} ({magnitude[0]:.3f} dB) at the "
+                            f"lowest frequency {lowest:g} Hz, below 1: the loop has no gain")
+    if abs(phase[0]) > DC_PHASE_LIMIT_DEG:
+        raise ResponseError(f"phase of T is {phase[0]:.3f} deg at the lowest frequency {lowest:g} Hz, "
+                            f"outside +-{DC_PHASE_LIMIT_DEG:g} deg: positive feedback at DC")
+    if magnitude[-1] >= UNITY_DB:
+        raise ResponseError(f"|T| is still {10 ** (magnitude[-1] / 20):.4g} at the highest frequency "
+                            f"{highest:g} Hz: the sweep ends before unity gain")
+
+
+def closed_loop_turns(loop: LoopGain) -> int:
+    """Net turns of 1 + T about the origin from the lowest to the highest row, lines between rows."""
+    path = 1.0 + loop.t
+    swept = np.angle(path[1:] / path[:-1]).sum()
+    direct = np.angle(path[-1]) - np.angle(path[0])
+    return round((swept - direct) / (2.0 * np.pi))
+
+
+def step_response(loop: LoopGain, duration_s: float) -> tuple[np.ndarray, np.ndarray, float]:
+    """Step response of T/(1+T) from the rows of T: times up to duration_s, response, final value."""
+    frequency = loop.frequency_hz
+    log_f = np.log(frequency)
+
+    # Stop the grid where |T| has fallen far below 1
+    above = np.flatnonzero(loop.magnitude_db >= TAIL_DB)
+    end = min(int(above[-1]) + 1, len(frequency) - 1)
+
+    # Interpolate T onto a fine grid in ln f
+    x = np.linspace(log_f[0], log_f[end], RESPONSE_POINTS)
+    t = np.interp(x, log_f, loop.t.real) + 1j * np.interp(x, log_f, loop.t.imag)
+    closed = (t / (1.0 + t)).real
+    omega = 2.0 * np.pi * np.exp(x)
+    final = float(closed[0])
+
+    # Weigh the trapezoids in ln w
+    weights = np.full(RESPONSE_POINTS, x[1] - x[0])
+    weights[[0, -1]] /= 2.0
+    weighted = weights * closed
+
+    # Sum Re H sin(w t) over the grid
+    # Each time is split into a start and an offset and sin(w t) is expanded by the angle-sum
+    # rule, so sines are evaluated at 2 x TIME_BLOCK times only and the sum becomes two matrix
+    # products, ten times faster than a sine for every time.
+    step = duration_s / TIME_POINTS
+    starts = step * (1.0 + TIME_BLOCK * np.arange(TIME_BLOCK))
+    offsets = step * np.arange(TIME_BLOCK)
+    at_start = np.outer(starts, omega)
+    at_offset = np.outer(offsets, omega)
+    total = ((np.sin(at_start) * weighted) @ np.cos(at_offset).T
+             + (np.cos(at_start) * weighted) @ np.sin(at_offset).T).ravel()
+    times = (starts[:, None] + offsets[None, :]).ravel()
+
+    # Add the flat part below the first row
+    below = final * sici(omega[0] * times)[0]
+    return times, 2.0 / np.pi * (total + below), final
+
+
+def overshoot_pct(response: np.ndarray, final: float) -> float:
+    """Largest excursion of response above final, in percent of final, 0 within the resolution."""
+    if not final > 0.0:
+        raise ResponseError(f"the final value {final:g} of the step is not positive")
+    overshoot = 100.0 * (float(np.max(response)) - final) / final
+    return overshoot if overshoot >= OVERSHOOT_RESOLUTION_PCT else 0.0
+
+
+def predicted_overshoot_pct(loop: LoopGain) -> float:
+    """Overshoot of the closed loop's step response, predicted from the rows of T."""
+    magnitude = loop.magnitude_db
+    highest = loop.frequency_hz[-1]
+
+    # Refuse a loop without a settled step response
+    _check_sweep(loop)
+    if magnitude[-1] > SWEEP_END_DB:
+        raise ResponseError(f"|T| is still {magnitude[-1]:.2f} dB at the highest frequency "
+                            f"{highest:g} Hz, above {SWEEP_END_DB:g} dB: the sweep ends too soon "
+                            f"to predict the overshoot")
+    on_minus_one = np.flatnonzero(loop.t == -1.0)
+    if on_minus_one.size:
+        raise ResponseError(f"T is -1 at {loop.frequency_hz[on_minus_one[0]]:g} Hz: the closed loop "
+                            f"has a pole on the imaginary axis")
+    turns = closed_loop_turns(loop)
+    if turns:
+        raise ResponseError(f"1 + T turns {abs(turns)} time{'s' if abs(turns) > 1 else ''} about "
+                            f"the origin within the sweep: the closed loop is unstable and its step "
+                            f"response has no overshoot to predict")
+
+    # Find the peak within the settling window
+    ugf_hz = unity_crossings(loop)[0].frequency_hz
+    _, response, final = step_response(loop, SETTLING_SPANS / (2.0 * np.pi * ugf_hz))
+    return overshoot_pct(response, final)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m intratherm.analysis.stb",
         description="Loop-gain margins of the stb bench: DC gain, unity-gain frequency, "
-                    "phase and gain margins.")
+                    "phase and gain margins, and the overshoot that T predicts for a step.")
     parser.add_argument("file", nargs="?", type=Path,
                         help=f"loop-gain file (default: $SIGNOFF_DIR/{DEFAULT_NAME})")
     args = parser.parse_args(argv)
     try:
-        path = args.file or _default_file()
+        path = args.file or run_file(DEFAULT_NAME, LoopGainFileError)
         loop = read_loop_gain(path)
     except LoopGainFileError as error:
-        return _error(str(error))
+        return fail("stb", str(error))
     try:
         results = figures(loop)
     except ResponseError as error:
-        return _error(f"{path}: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return fail("stb", f"{path}: {error}")
+
+    # Print the margins even when no step can be predicted, so that an unstable loop
+    # fails its rows instead of voiding the run.
+    try:
+        results["predicted_overshoot_pct"] = predicted_overshoot_pct(loop)
+    except ResponseError as error:
+        print(f"stb: note: no overshoot predicted for {path}: {error}", file=sys.stderr)
+    return print_figures(results)
 
 
-def _error(message: str) -> int:
-    print(f"stb: ERROR {message}", file=sys.stderr)
-    return 1
-
-
-def _default_file() -> Path:
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise LoopGainFileError("no FILE given and SIGNOFF_DIR is not set")
-    return Path(folder) / DEFAULT_NAME
 
 
 if __name__ == "__main__":

@@ -2,13 +2,13 @@
 from __future__ import annotations
 
 import argparse
-import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from .command import fail, print_figures, read_columns, run_file
 
 DEM_STATES = 6
 ZERO_CELSIUS_K = 273.15
@@ -55,60 +55,21 @@ def read_sweep(path: str | Path) -> Sweep:
     by blanks. Columns may come in any order, and others are ignored.
     """
     path = Path(path)
-    try:
-        text = path.read_bytes().decode("utf-8")
-    except OSError as error:
-        raise SweepFileError(f"{path}: cannot read: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise SweepFileError(f"{path}: not a text file") from error
-
-    # Split into fields, skipping blank lines
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise SweepFileError(f"{path}: empty file")
-
-    # Find the columns
-    (header_line, header), rows = lines[0], lines[1:]
-    repeated = sorted({name for name in header if header.count(name) > 1})
-    if repeated:
-        raise SweepFileError(f"{path}: line {header_line}: repeated column {', '.join(repeated)}")
     wanted = (TEMP_COLUMN, *DVBE_COLUMNS, *VBE_COLUMNS)
-    missing = [name for name in wanted if name not in header]
-    if missing:
-        raise SweepFileError(f"{path}: line {header_line}: missing column {', '.join(missing)}")
-    indices = [header.index(name) for name in wanted]
-
-    # Read every row
-    table = np.empty((len(rows), len(wanted)))
-    for row, (number, fields) in enumerate(rows):
-        if len(fields) != len(header):
-            raise SweepFileError(f"{path}: line {number}: {len(fields)} fields, "
-                                 f"the header has {len(header)}")
-        for column, index in enumerate(indices):
-            table[row, column] = _finite(fields[index], f"{path}: line {number}: {header[index]}")
+    numbers, table = read_columns(path, wanted, SweepFileError)
 
     # Check the temperatures
-    if len(rows) < MIN_POINTS:
-        raise SweepFileError(f"{path}: {len(rows)} temperature points, at least {MIN_POINTS} needed")
+    if len(numbers) < MIN_POINTS:
+        raise SweepFileError(f"{path}: {len(numbers)} temperature points, at least {MIN_POINTS} needed")
     temp_c = table[:, 0]
-    for row in range(1, len(rows)):
+    for row in range(1, len(numbers)):
         if not temp_c[row] > temp_c[row - 1]:
-            raise SweepFileError(f"{path}: line {rows[row][0]}: temperature {temp_c[row]:.10g} C "
+            raise SweepFileError(f"{path}: line {numbers[row]}: temperature {temp_c[row]:.10g} C "
                                  f"does not exceed the previous {temp_c[row - 1]:.10g} C")
     return Sweep(temp_c=temp_c,
                  dvbe_v=table[:, 1:1 + DEM_STATES],
                  vbe_v=table[:, 1 + DEM_STATES:])
 
-
-def _finite(field: str, where: str) -> float:
-    try:
-        value = float(field)
-    except ValueError:
-        raise SweepFileError(f"{where}: {field!r} is not a number") from None
-    if not math.isfinite(value):
-        raise SweepFileError(f"{where}: {field!r} is not a finite number")
-    return value
 
 
 def dem_average(per_state: np.ndarray) -> np.ndarray:
@@ -188,29 +149,17 @@ def main(argv: list[str] | None = None) -> int:
                         help=f"sweep file (default: $SIGNOFF_DIR/{SWEEP_FILE})")
     args = parser.parse_args(argv)
     try:
-        path = args.file or _default_file()
+        path = args.file or run_file(SWEEP_FILE, SweepFileError)
         sweep = read_sweep(path)
     except SweepFileError as error:
-        return _error(str(error))
+        return fail("sweep", str(error))
     try:
         results = figures(sweep)
     except (SweepFileError, ValueError) as error:
-        return _error(f"{path}: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return fail("sweep", f"{path}: {error}")
+    return print_figures(results)
 
 
-def _error(message: str) -> int:
-    print(f"sweep: ERROR {message}", file=sys.stderr)
-    return 1
-
-
-def _default_file() -> Path:
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SweepFileError("no FILE given and SIGNOFF_DIR is not set")
-    return Path(folder) / SWEEP_FILE
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import struct
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 CASES = Path(__file__).resolve().parent
 COLUMNS = ("frequency", "t_re", "t_im")
@@ -61,6 +61,15 @@ def two_poles(f):
     return 100.0 * poles(f, 1e3) * poles(f, 1e6)
 
 
+def all_poles(gain, *pole_hz):
+    def t(f):
+        loop = gain * np.ones_like(f, dtype=complex)
+        for pole in pole_hz:
+            loop = loop * poles(f, pole)
+        return loop
+    return t
+
+
 # Grids
 
 def grid(lowest_hz=1.0, highest_hz=1e10, per_decade=POINTS_PER_DECADE):
@@ -92,8 +101,48 @@ def exact_crossings(t, lowest_hz=1.0, highest_hz=1e10):
     return unity, crossover
 
 
+def report_crossings(t):
+    unity, crossover = exact_crossings(t)
+    for f, margin in unity:
+        print(f"  unity gain at {f / 1e3:.6f} kHz, phase margin {margin:.4f} deg")
+    for f, margin in crossover:
+        print(f"  phase crossover at {f / 1e3:.6f} kHz, gain margin {margin:.4f} dB")
+
+
 def _phase_near(t, f, reference_hz, reference_deg):
     return reference_deg + math.degrees(np.angle(t(f) / t(reference_hz)))
+
+
+# Exact step response
+
+def closed_loop(gain, *pole_hz):
+    """Denominator D of H = T/(1+T) = gain / D for T = gain / prod(1 + s/wi), s in rad/s."""
+    denominator = np.poly1d([1.0])
+    for pole in pole_hz:
+        denominator = denominator * np.poly1d([1.0 / (2.0 * math.pi * pole), 1.0])
+    return denominator + gain
+
+
+def exact_overshoot(gain, *pole_hz):
+    """Overshoot in percent of the step of gain / D, from y(t) = H(0) + sum gain e^(p t) / (p D'(p))."""
+    denominator = closed_loop(gain, *pole_hz)
+    roots = denominator.roots
+    slope = denominator.deriv()
+    final = gain / (1.0 + gain)
+    residues = gain / (roots * slope(roots))
+
+    def response(t):
+        return final + np.real(np.exp(np.multiply.outer(t, roots)) @ residues)
+
+    # Search 50 time constants of the slowest closed-loop pole, then refine the peak
+    span = 50.0 / min(-roots.real)
+    times = np.linspace(0.0, span, 200001)
+    k = int(np.argmax(response(times)))
+    if k == 0 or k == len(times) - 1:
+        return 0.0
+    peak = minimize_scalar(lambda t: -response(t), bounds=(times[k - 1], times[k + 1]),
+                           method="bounded", options={"xatol": 1e-9 * span})
+    return max(0.0, 100.0 * (-peak.fun - final) / final)
 
 
 # Writing
@@ -161,11 +210,29 @@ def main(folder=CASES):
     }
     for name, t in analytic.items():
         write(folder, name, wrdata(*table(t, bench)))
-        unity, crossover = exact_crossings(t)
-        for f, margin in unity:
-            print(f"  unity gain at {f / 1e3:.6f} kHz, phase margin {margin:.4f} deg")
-        for f, margin in crossover:
-            print(f"  phase crossover at {f / 1e3:.6f} kHz, gain margin {margin:.4f} dB")
+        report_crossings(t)
+
+    # Write closed loops with a known step response
+    stepped = {
+        "stb_second_order_ringing.txt": (1000.0, 1e3, 100e3),
+        "stb_second_order_damped.txt": (3.0, 100e3, 100e3),
+        "stb_overdamped.txt": (2.0, 10e3, 1e6, 100e6),
+        "stb_barely_stable.txt": (_pm_gain(1.0),) + (ROW_HZ / _pm_ratio(1.0),) * 3,
+        "stb_barely_unstable.txt": (_pm_gain(-1.0),) + (ROW_HZ / _pm_ratio(-1.0),) * 3,
+    }
+    for name, (gain, *pole_hz) in stepped.items():
+        t = all_poles(gain, *pole_hz)
+        write(folder, name, wrdata(*table(t, bench)))
+        report_crossings(t)
+        roots = closed_loop(gain, *pole_hz).roots
+        if np.all(roots.real < 0.0):
+            poles_khz = ", ".join(f"{root / (2e3 * math.pi):.4f}" for root in sorted(roots, key=abs))
+            print(f"  closed-loop poles {poles_khz} kHz x 2 pi, "
+                  f"overshoot {exact_overshoot(gain, *pole_hz):.6f} %")
+        else:
+            print("  closed loop unstable")
+    overshoot = exact_overshoot(HAND_GAIN, HAND_POLE_HZ, HAND_POLE_HZ, HAND_POLE_HZ)
+    print(f"stb_hand.txt: step overshoot {overshoot:.6f} %")
 
     frequency, response = table(three_poles(HAND_GAIN), bench)
     extra = {"t_mag": np.abs(response)}

@@ -150,7 +150,8 @@ this folder, which you run from the repository root:
     .venv/bin/python tests/cases/make_stb_cases.py
 
 It rewrites every file and prints the exact crossings of each analytic response, found by
-root finding on T itself. The files cannot say that they are generated, because the
+root finding on T itself, and the exact step overshoot of the closed loops described under
+Predicted overshoot. The files cannot say that they are generated, because the
 wrdata format has no comment line. `test_case_files_match_their_generator` fails when a
 file and the script disagree, so change the script and run it again rather than editing a
 file.
@@ -288,6 +289,87 @@ where |T| = 20 / 8 = 2.5, ahead of unity gain at r_u = √(20^(2/3) − 1) = 2.5
 A phase read with atan2 and not unwrapped gives +154.85° at unity gain, a false margin of
 334.85°. The test holds the figures to the tolerances of the hand case.
 
+### Predicted overshoot
+
+Besides the margins, the module prints `predicted_overshoot_pct`, the overshoot of the step
+response of H = T/(1+T) computed from the rows of T. It interpolates Re T and Im T linearly
+against ln f onto 40 000 points, up to the row after the last one where |T| is above
+−60 dB, integrates y(t) = (2/π) ∫ Re H(ω) sin(ωt)/ω dω and takes the peak within 30 time
+constants of the first unity-gain frequency. The final value is Re H at the lowest row.
+An overshoot below 0.01 % is printed as 0, because the straight lines between rows leave
+a settled response a few thousandths of a percent above its final value.
+
+#### `stb_second_order_ringing.txt`, `stb_second_order_damped.txt`: the hand calculation
+
+Two poles, T = A / [(1 + s/ω1)(1 + s/ω2)], make the closed loop exactly second order:
+
+    H = A ω1 ω2 / (s² + (ω1 + ω2) s + (1 + A) ω1 ω2)
+    ωn = √((1 + A) ω1 ω2),   ζ = (ω1 + ω2) / (2 ωn),   final value A / (1 + A)
+    overshoot = exp(−π ζ / √(1 − ζ²))
+
+| file | A | f1, f2 | fn | ζ | π ζ / √(1 − ζ²) | overshoot |
+|---|---|---|---|---|---|---|
+| `stb_second_order_ringing.txt` | 1000 | 1 kHz, 100 kHz | √(1001 · 10⁸) Hz = 316.385 840 kHz | 101 / 632.771 681 = 0.159 615 | 0.507 958 | 60.172 279 % |
+| `stb_second_order_damped.txt` | 3 | 100 kHz, 100 kHz | √(4 · 10¹⁰) Hz = 200 kHz | 0.5 | π / √3 = 1.813 799 | 16.303 353 % |
+
+The phase of two poles never reaches −180°, so the margins of these files are refused and
+the command line fails on them. The tests call the prediction directly. They also check
+the final value, 1000/1001 and 0.75.
+
+`stb_hand.txt` has H = 4 / [(1 + s/ωp)³ + 4], with closed-loop poles at s/ωp = −1 − 4^(1/3)
+= −2.587 401 and −1 + 4^(1/3) (1 ± j√3) / 2 = −0.206 299 ± j 1.374 730. The generator sums
+the residues of these poles and prints the peak of the step, 54.267 530 % above its final
+value of 0.8.
+
+On these files the straight lines between rows flatten the resonance of H, so the prediction
+reads low. The test allows for that loss, and no more:
+
+| file | exact | module | allowance |
+|---|---|---|---|
+| `stb_second_order_ringing.txt` | 60.172 279 % | 60.090 % | 0.2 pp |
+| `stb_second_order_damped.txt` | 16.303 353 % | 16.171 % | 0.2 pp |
+| `stb_hand.txt` | 54.267 530 % | 53.897 % | 0.5 pp |
+
+The allowance still catches every slip worth catching. A response taken twice gives 220.2 %
+and 132.3 %. Half the response, or the response with its sign turned, never reaches the
+final value and gives 0. A final value of 1 in place of A/(1 + A) gives 59.930 % for the
+ringing case, 0.24 pp off, and 0 for the damped case, whose peak of 0.87 lies below 1.
+
+#### `stb_overdamped.txt`: no overshoot
+
+T = 2 / [(1 + s/ω1)(1 + s/ω2)(1 + s/ω3)] with f1 = 10 kHz, f2 = 1 MHz and f3 = 100 MHz. The
+closed-loop poles are all real, at −30.6385 kHz, −979.1595 kHz and −100.0002 MHz (times 2π),
+so the impulse response is positive and the step rises to its final value of 2/3 without
+overshoot. The third pole takes the phase through −180° at 10.05 MHz with a gain margin of
+74.15 dB, so the file gives every figure and the command line prints
+`predicted_overshoot_pct = 0`. The computed response lies 0.0033 % above its final value at
+its highest point, and the test checks that this excess stays between 0 and the 0.01 %
+resolution, so the file keeps testing the rounding to 0.
+
+The rounding itself is tested on short arrays with a final value of 0.75. A peak 1.01e-4
+above it gives 0.0101 %, one 0.99e-4 above it gives 0, and a response that stays below it
+gives 0, never −0. A greatest peak first or last in the array gives the same 20 %. A final
+value of 0 or below is refused.
+
+#### `stb_barely_stable.txt`, `stb_barely_unstable.txt`: either side of instability
+
+The prediction needs a stable closed loop. The module counts the turns of 1 + T about the
+origin along the lines between rows and refuses the prediction when the count is not zero.
+Both files hold three equal poles with unity gain on row 100, as in the margin files.
+
+| file | pm_deg | A0 | fp (kHz) | closed loop |
+|---|---|---|---|---|
+| `stb_barely_stable.txt` | +1 | 7.763 345 | 58.513 352 | poles at −0.5828 ± j 100.3387 kHz and −174.3745 kHz (times 2π), overshoot 85.019 981 % |
+| `stb_barely_unstable.txt` | −1 | 8.247 218 | 56.961 913 | one turn of 1 + T, refused |
+
+The stable loop has a Q of about 86, far sharper than the rows, so its prediction of
+89.24 % is 4.2 pp high. The test allows 5 pp, because the file tests the refusal and not
+the accuracy. `stb_wrapped.txt` and `stb_dc_phase_inside.txt` (whose phase margin is
+27.23° − 88.18° = −60.96°) are unstable too. Their margins are still given by the module,
+but the command line fails on them because the prediction is refused. A row where T is
+exactly −1 puts a closed-loop pole on the imaginary axis and is refused as well. The test
+makes one by setting row 104 of the hand case (158.5 kHz) to −1.
+
 ### Edges of the refusals
 
 Each pair puts one file just inside a rule and one just past it. Unless a row of the table
@@ -301,6 +383,11 @@ decade (81 rows).
 | phase within ±90° at the lowest frequency | `stb_dc_phase_inside.txt`, −89.9° at 1 kHz | `stb_dc_phase_outside.txt`, −90.1° |
 | \|T\| < 1 at the highest frequency | `stb_hand.txt` | `stb_ends_above_unity.txt`, rows up to 112.2 kHz, where \|T\| = 1.178 |
 | phase reaches −180° | `stb_hand.txt` | `stb_ends_before_crossover.txt`, rows up to 158.5 kHz, where the phase is −173.25° |
+| \|T\| ≤ −40 dB at the highest frequency, for the prediction | the first 118 rows of `stb_hand.txt`, up to 707.9 kHz, the last row scaled to −40.01 dB | the same rows, the last at −39.99 dB |
+| 1 + T does not turn about the origin, for the prediction | `stb_barely_stable.txt` | `stb_barely_unstable.txt` |
+
+The −40 dB pair is built by the test from the rows of the hand case, not by the generator.
+The accepted one predicts within 0.02 pp of the whole file.
 
 The two DC-phase files turn the hand case's T by a constant angle, 89.9° − 3 atan 0.01 =
 88.181 184° inside and 90.1° − 3 atan 0.01 = 88.381 184° past the limit, so the 1 kHz row
