@@ -1,10 +1,9 @@
-* bias_pnp: the PTAT bias core's PNP pair (architecture, section 4): nine W0p68L0p68
-* units in a 3 x 3, the centre one alone (Q1) and the eight around it in parallel (Q8),
-* so the pair runs at 1 : 8 current density and dVBE_b = (kT/q) ln 8.
-* Bases and collectors on VSS (substrate).
-* Ports: E1 E8 VSS
+* bias_pnp
 .subckt bias_pnp E1 E8 VSS
+* centre unit
 XQ1   VSS VSS E1 sky130_fd_pr__pnp_05v5_W0p68L0p68
+
+* eight units around it
 XQ8_1 VSS VSS E8 sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ8_2 VSS VSS E8 sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQ8_3 VSS VSS E8 sky130_fd_pr__pnp_05v5_W0p68L0p68

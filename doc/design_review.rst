@@ -1,0 +1,259 @@
+Design review record
+====================
+
+Every finding of the design reviews of the front end is listed here once. Each row gives
+the case that showed the finding, its severity, the fix or the reason for none, and the
+test or run that covers it now. A finding whose part is not built yet is covered by a row
+of ``signoff/pending``, which CI prints, and the row says so.
+
+Severity is serious where the part would fail on silicon or a signed-off figure would be
+wrong, moderate where a check could pass a broken design, and minor where only the
+verification or the record falls short.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 29 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - DR-1
+     - 137 squares of res_generic_m2 at 1 µm width give 20.93 Ω at ss, over the
+       20.4 Ω limit (ngspice 45, run by the review of the plan). ngspice ignores
+       ``tref = 30`` and narrows metal 2 by ``dw``.
+     - moderate
+     - The heater aims at 16.85 Ω at tt, with squares counted as Magic counts them.
+       The schematic heater gives 16.850, 19.476 and 14.236 Ω at tt, ss and ff.
+     - Open until the heater is drawn: the heater bench at every corner and a test of
+       the hand value against it (``bench:heater``, ``cell:heater``).
+   * - DR-2
+     - A 2 to 4 µm heater band at 0.2 A carries 38 to 70 mA/µm and runs hundreds of
+       kelvin above the silicon.
+     - serious
+     - The schematic heater is 11 µm wide and 1489 µm long, 16 384 µm² of metal 2. The
+       drawn heater must hold the power density to that of the paper.
+     - Open until the heater is drawn: a thermal estimate in the datasheet and a test of
+       the drawn metal area and width (``cell:heater``).
+   * - DR-3
+     - ngspice drops the temperature coefficient of res_xhigh_po, so simulated Rb is flat
+       over temperature while the card predicts 0.78 of its 27 °C value at 125 °C.
+     - moderate
+     - No fix in the design, because the simulator is at fault. The supply budget allows
+       for the silicon current, about 1.25 times the simulated one when hot.
+     - ``test_xhigh_po_follows_its_card_temperature_coefficient`` (strict expected
+       failure, listed below) and ``test_simulated_xhigh_po_is_flat_over_temperature``.
+       The datasheet run with Rb's coefficient written in is not made yet.
+   * - DR-4
+     - One shorted Rb segment raises the supply current to about 11 µA, far under the
+       25 µA limit, so the supply row cannot catch it.
+     - minor
+     - Currents are not raised to catch a fault. The unit-current window catches the
+       short instead.
+     - Open until the top cell is drawn (``fault:rb_segment_shorted``).
+   * - DR-5
+     - A PTAT loop with an ideal op-amp settles at zero current in ``.op``, and the
+       supply row has only a maximum.
+     - serious
+     - A start-up injector and a tail floor in the op-amp, and no ``.nodeset`` or ``.ic``
+       in any bench.
+     - Rows ``unit_current``, ``startup_fast_ramp`` and ``startup_slow_ramp``, and the
+       planted fault ``start_up_removed``, caught by the fast-ramp row.
+   * - DR-6
+     - A mis-sized PNP other than W0p68L0p68 has no model, and the skipped rotation alone
+       stays under the spread limit with ideal sources.
+     - minor
+     - The mis-size is W0p68L0p68, and the catch rests on the mirror units' mismatch
+       σ_ε, which must exceed 0.15 to 0.22 %.
+     - σ_ε from ``make mirror-mc`` (sizing study). The fault itself is open
+       (``fault:skipped_rotation``).
+   * - DR-7
+     - With μ = α/X only A·α is identifiable, so a joint fit may crash instead of
+       failing a test.
+     - minor
+     - The calibration test asserts on the residual and counts non-convergence as a
+       failure.
+     - Open (``fault:mu_alpha_over_x``, ``release2:calibration_model``).
+   * - DR-8
+     - Tests that read the sign-off's runs ran before the build.
+     - minor
+     - ``make`` builds, ``make signoff`` builds and signs off, and CI runs
+       ``make signoff``, then ``make test``, then prints the pending list.
+     - ``bash .ci/run`` on a clean clone (build record).
+   * - DR-9
+     - The memory's rows appeared only in its release, so nothing printed them.
+     - minor
+     - ``signoff/sram.toml`` exists from the start with every cell listed.
+     - ``signoff run signoff/sram.toml`` is SIGNOFF OPEN under ``sram:spec:*`` and
+       ``sram:goals:*`` in every CI run.
+   * - DR-10
+     - About 150 ngspice runs were counted as 100, so the CI budget was too small.
+     - minor
+     - A whole CI run is timed and kept item by item, renewed when a bench is added.
+     - Sign-off timing in the build record.
+   * - DR-11
+     - res_xhigh_po extracts only at five widths, and the op-amp's inputs sit between
+       0.45 and 0.86 V over the corners.
+     - moderate
+     - Rb uses the 0.69 µm width. The op-amp's input stage was checked at every corner,
+       supply and temperature.
+     - ``make loop`` (inputs and tail headroom, sizing study). The extraction of
+       ``rb_segments`` is open (``cell:rb_segments``).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 29 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - Case 1
+     - The memory's rows run without mismatch, so a sense amplifier with 20 mV of offset
+       against a 50 mV bit-line split would pass. At 16 columns a 1.2 % miss per column
+       fails about 18 % of chips.
+     - serious
+     - Three own goals in ``signoff/sram.toml``, each a margin in sigma from a
+       fixed-seed Monte Carlo at tt, sf and fs, held at 4.5 σ so that 128 cells and 16
+       sense amplifiers are good in 99.9 % of chips.
+     - Open until the memory is built (``sram:goals:*``, ``release3:sram_cells``).
+   * - Case 2
+     - DEM does not average the mirror reference against its outputs, so a heater
+       gradient shifts the unit current and VBE, and calibration stores the error at the
+       hot point.
+     - moderate
+     - Reference, bias legs and outputs on one centroid, and the op-amp's input pair
+       symmetric to the heater. ``make gradient`` gives +0.60 %/K of unit current
+       (0.59 to 0.61 %/K over the corners), about 0.31 mV of VBE for 2 K, a third of
+       the case's estimate.
+     - ``make gradient`` (sizing study). The floorplan rule is open under
+       ``cell:pfet_mirror``, ``cell:bias_amp``, ``cell:frontend`` and
+       ``release2:calibration_error``.
+
+Review of the schematic front end
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 29 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - RV-1
+     - Bias-loop phase margin 23.7 to 35.8° at 8 of 9 corner and temperature points
+       (50.8° only at ss, −40 °C), with 46 to 53 % overshoot on a step.
+     - serious
+     - A lead zero (high_po, 0.35 × 72 µm) in series with eight MIM units on the first
+       stage's output, a reference of two units, and an op-amp tail of its own. The
+       least margins are now 76.9° (ff, 125 °C) and 19.6 dB (ff_res_high, 125 °C),
+       from ``make stb`` at commit ac107cb.
+     - Rows ``phase_margin`` (at least 60°) and ``gain_margin`` (at least 10 dB) from
+       the ``stb`` bench at five corners and −40, 27 and 125 °C. Faults
+       ``compensation_removed`` (phase-margin row) and ``compensation_open_at_top``
+       (bias-ripple row). The step overshoot agrees with the one predicted from the
+       measured loop gain (sizing study).
+   * - RV-2
+     - The supply bench's ``.op`` was voided by an ngspice overflow in Rb's body at ff,
+       1.98 V, 85 °C and at ff transistors with high resistors, 1.98 V, 27 °C.
+     - moderate
+     - The supply bench settles by a power-up transient. Two crossing corners,
+       ``ff_res_high`` and ``ss_res_low``, hold every row.
+     - Rows ``unit_current`` and ``bias_ripple`` at 1.62, 1.8 and 1.98 V and −40, 27, 85
+       and 125 °C, at every corner.
+   * - RV-3
+     - No row holds ΔVBE's value, so a steering of 2:4 in every state (18.1 mV) would
+       pass every row.
+     - moderate
+     - Row ``dvbe_value``, 41.69 to 42.53 mV, the Gummel-Poon value of the card at the
+       unit current ±1 %.
+     - ``test_dvbe_hand_value.py`` ties the window to the card. Fault
+       ``dem_switch_inverted``, caught by the row.
+   * - RV-4
+     - The op-amp's tail had 78.7 mV across it at ss with low resistors, 1.62 V,
+       −40 °C. By BSIM's own vdsat the mirror copy that fed it was in the triode region
+       over most of the range at 1.62 V.
+     - minor
+     - The tail is a wide pfet in weak inversion (16/1 µm) on a bias line of its own,
+       and the input pair is 16/2 µm. The least margin is now 93.6 mV (ss_res_low,
+       1.62 V, −40 °C), from ``make loop`` at commit ac107cb.
+     - ``make loop`` prints ``tail_margin_mv`` at every corner, supply and temperature
+       (sizing study).
+   * - RV-5
+     - Start-up under 20 mismatch samples at ss, 1.62 V, −40 °C left 0.2188 µA against
+       the 0.20 µA row.
+     - minor
+     - Not fixed. The same 20 samples now give 0.2170 µA least and 0.2844 µA mean, from
+       the run in the next column at commit ac107cb. The op-amp's offset (σ 2.72 mV)
+       sets the spread, and a larger input pair would narrow it at the cost of area.
+     - ``signoff sim signoff/frontend.toml startup --schematic --corner ss,ss_res_low
+       --samples 20 --at temp=-40`` (sizing study).
+   * - Mutant
+     - One of the eight bias PNPs removed moves the unit current by −6.4 % and stays in
+       the window.
+     - minor
+     - None. The bias ratio only sets the current level, which calibration absorbs, and
+       no row should see a 6 % shift inside a 0.29 to 0.67 µA spread. LVS catches the
+       missing device once ``bias_pnp`` is drawn.
+     - LVS of ``bias_pnp`` (open, ``cell:bias_pnp``).
+   * - Mutant
+     - One Rb segment at half length raises the unit current to 0.762 µA, inside the
+       0.80 µA window.
+     - moderate
+     - LVS does not compare resistor bodies, so a wrong segment would pass layout too.
+       A row should see it.
+     - Open: a resistance bench on the extracted ``rb_segments`` arrives with its layout
+       (``cell:rb_segments``).
+
+Two more weaknesses were found while these were fixed, and both are covered now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 29 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - RV-1a
+     - A res_xhigh_po lead resistor in series with the compensation capacitor ran away in
+       a power-up at ss, −40 °C, 1.98 V: the capacitor node reached −43 kV and the unit
+       current 6.5 µA. Its body model turns negative above about 70 V across it.
+     - serious
+     - The lead resistor is res_high_po, whose model is linear.
+     - Row ``unit_current`` at every corner and supply caught it.
+   * - RV-1b
+     - The ``stb`` bench assembles the loop from the cells, so it cannot see the top
+       cell's wiring. With the capacitor open in the top cell the loop rings at 100 to
+       450 mV on the gate line while every averaged figure stays in its row.
+     - moderate
+     - Row ``bias_ripple`` (at most 1 mV peak to peak on the gate line, 50 to 60 µs
+       after power-up).
+     - Fault ``compensation_open_at_top``, caught by the bias-ripple row.
+
+Listed misses
+-------------
+
+Failing test cases kept in the suite as strict expected failures. Each turns into a
+failure the day it passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Test
+     - Reason
+   * - ``tests/test_xhigh_po_tc.py::test_xhigh_po_follows_its_card_temperature_coefficient``
+     - ngspice drops res_xhigh_po's temperature coefficient, because its body is a
+       behavioural resistor (DR-3).

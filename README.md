@@ -1,63 +1,88 @@
 # intra-therm
 
-A Python library of SKY130 layout primitives and, drawn with it, the analog front end of
-a BJT temperature sensor after *A BJT-Based Temperature Sensor with a Packaging-Robust
-Inaccuracy of ±0.3 °C (3σ) from −55 °C to +125 °C After Heater-Assisted Voltage
-Calibration* (Yousefzadeh and Makinwa, ISSCC 2017): two substrate PNPs at a 1:5
-collector-current ratio, a PTAT bias Ib = ΔVBE/Rb, six-unit dynamic element matching and
-a metal-2 heater; later a DEM sequencer, the calibration arithmetic and an 8 x 16 SRAM for
-the trim words. The goal is the smallest front end that meets the specification over
-corners and mismatch, clean in DRC and LVS, after extraction.
+intra-therm is a Python library of SKY130 layout primitives and, drawn with it, the analog
+front end of a BJT temperature sensor after *A BJT-Based Temperature Sensor with a
+Packaging-Robust Inaccuracy of ±0.3 °C (3σ) from −55 °C to +125 °C After Heater-Assisted
+Voltage Calibration* (Yousefzadeh and Makinwa, ISSCC 2017). Two substrate PNPs run at a
+1:5 collector-current ratio from six equal PTAT unit sources whose roles rotate (dynamic
+element matching). An op-amp loop sets the unit current to ΔVBE/Rb of a bias PNP pair,
+and a metal-2 heater surrounds the heated zone. A DEM sequencer, the calibration
+arithmetic and an 8 x 16 SRAM for the trim words follow in later releases. The goal is
+the smallest front end that meets the specification over corners and mismatch, clean in
+DRC and LVS, after extraction.
 
-## Two commands, on a fresh machine
+## Getting started
+
+You need two commands on a fresh machine.
 
     make signoff   # every view from source, then `signoff run` on both configurations
     make test      # the pytest suite
 
-Both set up a Python environment in `.venv` on first use (numpy, scipy, gdstk, klayout,
-pytest from PyPI). Run `make test` after `make signoff`: some tests read the sign-off's
-runs. `make` alone builds the views; `make check-ring` runs the closed guard-ring check
-on the PNP array; `make bench` times the layout build; `make mc RUNS=300`, `make
-mirror-mc` and `make loop` are the characterisation runs of the sizing study.
+Both set up a Python environment in `.venv` on first use (numpy, scipy, gdstk, klayout
+and pytest from PyPI). Run `make test` after `make signoff`, because some tests read the
+sign-off's runs. `make signoff` prints each configuration's lines as they arrive, tagged
+`[frontend]` or `[sram]`.
 
-## What the project needs on the machine
+The project needs these on the machine:
 
-- **`signoff`**, the machine's sign-off command. It is this project's sign-off: it judges
-  DRC, LVS, extraction, the specification rows, the project's goals and the planted faults
-  of `signoff/frontend.toml` and `signoff/sram.toml`. Only a last line of
-  **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that fails stands in
+- `signoff`, the machine's sign-off command, which is this project's sign-off. It judges
+  DRC, LVS, extraction, the specification rows, the goals and the planted faults of
+  `signoff/frontend.toml` and `signoff/sram.toml`. Only a last line of **SIGNOFF PASS**
+  is signed off. SIGNOFF OPEN means that everything that fails stands in
   `signoff/pending` with its reason.
 - The SKY130 process kit under `$PDK_ROOT` (sky130A), Magic, Netgen, ngspice and KLayout.
-- Python 3.11 or newer, GNU make.
+- Python 3.11 or newer and GNU make.
 
-## Layout of the repository
-
-| folder | what it holds |
-|---|---|
-| `intratherm/` | the library: `tech.py` (layers and rule values, each named after its rule), `geometry.py` (boxes, rings, contact arrays, labels), `primitives/` (one generator per cell), `checks/ring.py` (the closed guard-ring check), `build.py` (writes `build/gds/*.gds`) |
-| `cells/` | one SPICE subcircuit per cell, ports in a fixed documented order |
-| `benches/` | ngspice decks run by `signoff` |
-| `signoff/` | the two sign-off configurations, the copied locked limits, and `pending` |
-| `tests/` | pytest; `cases/` holds inputs we write, `fixtures/` files taken from elsewhere, `faults/` the planted-fault patches |
-| `docs/` | the review table and the datasheets, each figure with the run that made it |
-
-The specification is locked: `rsync -rl --exclude pending ../shared/lock/ .` copies it,
+The specification is locked. `rsync -rl --exclude pending ../shared/lock/ .` copies it,
 and `signoff run` compares the copy with the lock.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make` | builds the views (GDS of every drawn cell) into `build/gds` |
+| `make signoff` | builds the views, then signs off both configurations at once |
+| `make test` | runs the pytest suite, one line per test |
+| `make check-ring` | runs the closed guard-ring check on the PNP array |
+| `make bench` | times the layout build |
+| `make mc RUNS=300` | the dem bench on 300 mismatch samples (the specification keeps 40) |
+| `make mirror-mc` | the unit sources' mismatch on 40 samples |
+| `make loop` | the bias loop's operating point at every corner, supply and temperature |
+| `make stb` | the bias loop's gain and margins at every corner and temperature |
+| `make gradient` | the unit current's shift when the mirror's outputs run 2 K hotter than its reference |
+
+The characterisation targets run on the schematic and feed the sizing study.
 
 ## Cells
 
 | cell | views | status |
 |---|---|---|
-| `pnp_array` | schematic, layout | 3 x 3 W3p40L3p40 substrate PNPs: Q_A west and east, Q_B north and south, five dummies, shared collector strips, closed p+ guard ring. Clean in DRC, LVS and extraction. Ports EA EB B VSS |
-| `bias_pnp`, `rb_segments`, `pfet_mirror`, `dem_switch`, `bias_amp`, `mim_array`, `heater` | schematic | sized in the sizing study; layouts in later steps |
-| `frontend` | schematic | the whole front end; every binding row but area and heater resistance met on the schematic |
+| `pnp_array` | schematic, layout | 3 x 3 W3p40L3p40 substrate PNPs with five dummies, shared collector strips and a closed p+ guard ring, clean in DRC, LVS and extraction |
+| `bias_pnp`, `rb_segments`, `pfet_mirror`, `dem_switch`, `bias_amp`, `mim_array`, `heater` | schematic | sized in the sizing study, layouts to come |
+| `frontend` | schematic | the whole front end, every binding row but area and heater resistance met on the schematic |
+
+## Benches
 
 | bench | what it prints |
 |---|---|
-| `supply` | `idd_ua` (DEM state 0) and `iu_ua`, the unit current |
-| `startup` | `iu_1us_ua`, `iu_1ms_ua`: the unit current 200 us after a supply ramp |
-| `dem` | `dvbe_mv`, the DEM average at 27 C, and each state's dVBE and VBE |
-| `sweep` | `dvbe_nonlin_pct` and VBE, dVBE at -40, 27, 125 C (post-processing in `intratherm.analysis.sweep`) |
-| `mirror`, `loop` | characterisation only: the unit sources' mismatch, the bias loop's operating point |
+| `supply` | `idd_ua` in DEM state 0, `pg_ripple_mv` on the mirror's gate line, and `iu_ua`, the unit current |
+| `startup` | `iu_1us_ua` and `iu_1ms_ua`, the unit current 200 µs after a supply ramp of 1 µs or 1 ms |
+| `stb` | `dc_gain_db`, `ugf_khz`, `pm_deg` and `gm_db` of the bias loop, and `overshoot_pct` of a current step |
+| `dem` | `dvbe_mv`, the DEM average at 27 °C, and each state's ΔVBE and VBE |
+| `sweep` | `dvbe_nonlin_pct`, and VBE and ΔVBE at −40, 27 and 125 °C |
+| `mirror`, `loop`, `gradient` | characterisation only |
 
-Every other cell, bench and planted fault of the plan stands in `signoff/pending`.
+The `stb` and `sweep` figures are computed from the run's own files by
+`intratherm.analysis.stb` and `intratherm.analysis.sweep`. Every cell, bench and planted
+fault that is not built yet stands in `signoff/pending`.
+
+## Layout of the repository
+
+| folder | what it holds |
+|---|---|
+| `intratherm/` | the library: layers and rule values, the drawing vocabulary, one generator per cell, the closed guard-ring check, the bench post-processing and the view build |
+| `cells/` | one SPICE subcircuit per cell |
+| `benches/` | the ngspice decks that `signoff` runs |
+| `signoff/` | the two sign-off configurations, the copied locked limits and the pending list |
+| `tests/` | the pytest suite, with `cases/` for the inputs we write and `faults/` for the planted-fault patches |
+| `doc/` | the sizing study, the datasheet, the design review record and the build record |

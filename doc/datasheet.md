@@ -1,14 +1,15 @@
 # intra-therm front end: datasheet
 
-Each figure names the run that made it. Blocks not built yet have no section.
+This datasheet covers the blocks that are laid out. Each figure names the run that made
+it.
 
 ## pnp_array
 
-The 3 x 3 substrate-PNP array of the bipolar core (architecture, section 3.3). Q_A is the
-west and east units, Q_B the north and south units; both centroids lie at the centre, at
-equal radius. The centre and the four corners are dummies, emitter and base tied to the
-substrate. Neighbouring units share one p+ collector strip; a closed p+ ring of the same
-width encloses the array.
+The array holds the sensing pair of the bipolar core in 3 x 3 substrate PNPs. Q_A is the
+west and east units and Q_B the north and south units, so both centroids lie at the centre
+at equal radius. The centre and the four corners are dummies with emitter and base tied
+to the substrate. Neighbouring units share one p+ collector strip, and a closed p+ ring
+of the same width encloses the array.
 
 | port | layer | net |
 |---|---|---|
@@ -29,7 +30,7 @@ width encloses the array.
 | C(EA, VSS), C(EB, VSS) | 0.79 fF, 1.02 fF | same run, extracted netlist |
 | C(EA, EB) | 0.40 fF | same run, extracted netlist |
 | DRC, LVS, extraction | clean | same run |
-| guard ring | closed around 9 of 9 units | `make check-ring`, commit 0c4f3dd |
+| guard ring and collector strips | closed around 9 of 9 units | `make check-ring`, commit ac107cb (the check covers the inner strips since that commit) |
 
 The emitter metal is 3.0 µm square, not the emitter's 3.40 µm, so that it stays below
 the wide-metal width of m1.3ab and keeps the ordinary spacing to the base ring.

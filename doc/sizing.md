@@ -1,0 +1,272 @@
+# Sizing study of the front end
+
+This study explains how each size of the front end was chosen and names the run that
+supports it. Every figure comes from the schematic, because no cell but `pnp_array` is
+laid out yet, simulated by ngspice 45 with the PDK's combined models through `signoff`.
+Unless a row says otherwise, a figure comes from `make signoff` at commit ac107cb on an
+8-core machine, and a `make` target in a row names a characterisation run at the same
+commit.
+
+## The circuit
+
+| block | cell | devices and sizes |
+|---|---|---|
+| sensing pair | `pnp_array` | Q_A and Q_B, two W3p40L3p40 units each, and five dummies |
+| bias pair | `bias_pnp` | W0p68L0p68 units, the centre one against the eight around it (1 : 8) |
+| Rb | `rb_segments` | four res_xhigh_po_0p69 segments of 10.5 µm in series |
+| mirror | `pfet_mirror` | pfet_01v8_lvt units of 1/8 µm: a reference of two, two bias legs, six DEM units, an op-amp bias copy, a start-up sense copy and two dummies |
+| DEM steering | `dem_switch` x 6 | pfet_01v8_lvt switches of 2/0.35 µm and an inverter of 0.42/0.15 µm |
+| op-amp | `bias_amp` | input pair pfet_01v8_lvt 16/2 µm, loads nfet_01v8 1/8 µm, second stage nfet_01v8 4/8 µm |
+| op-amp tail | `bias_amp` | pfet_01v8_lvt 16/1 µm on a bias line of its own (nfet mirror 2/8 µm from the bias copy), and a floor of five pfet_01v8 1/20 µm in series |
+| start-up | `bias_amp` | pull-down nfet 4/0.15 µm held off, injector pfet 0.42/1 µm, hold capacitor nfet 5/5 µm |
+| compensation | `bias_amp`, `mim_array` | res_high_po_0p35 of 72 µm in series with eight cap_mim_m3_1 units of 10 x 10 µm |
+| heater | `heater` | res_generic_m2, 11 µm wide and 1489.46 µm long |
+
+## How the bias loop works
+
+The op-amp forces the emitter of the 1-unit bias PNP (INA) and the top of Rb (INB, above
+the 8-unit PNP) to the same voltage, so each unit current is I_u = (kT/q) ln 8 / Rb. The
+first stage drives the gate of the second-stage nfet, which sinks the current of the
+mirror's reference from the gate line PG. When INB rises above INA, the first stage's
+output GO falls, the reference current falls, PG rises and the PTAT current falls.
+
+The second stage is twice the load's width and runs at twice the load's current, so GO
+sits near the load's own gate voltage. The tail floor unbalances the first stage slightly,
+which leaves a systematic offset of 0.18 to 1.26 mV (`make loop`). The offset moves the
+current level, not ΔVBE of the sensing pair.
+
+The tail source has its own bias line, because a copy on PG runs in strong inversion and,
+by BSIM's own saturation voltage, sat in the triode region over most of the range at
+1.62 V (RV-4 in the design review record).
+The bias copy on PG feeds an nfet mirror, which draws the current of a wide pfet diode in
+weak inversion, and the tail copies that diode.
+
+A core that carries no current holds itself there. Two things bring it out. The injector,
+a pfet on GO, is gated by the sense node, which a mirror copy pulls up once the core runs.
+While the core is dead the copy carries only off-state leakage, the wide pull-down (an
+nfet held off) leaks far more, the sense node stays low and the injector lifts GO towards
+VDD. The second stage then pulls PG down and the mirror turns on hard, and the loop brings
+GO back. The hold capacitor keeps the sense node near 0 V while the supply rises, because
+the injector's gate and the copy's drain would otherwise couple it up with the supply. The
+tail floor keeps the first stage alive when the loop swings through zero current after the
+kick, so that it recovers instead of freezing.
+
+## Unit current and the bias pair
+
+I_u is set to about 0.42 µA at 27 °C (tt). The 1-unit BJT then runs 0.21 µA per device
+and the 5-unit BJT 1.05 µA per device, where the plan's probe with ideal sources gave
+about 0.13 % of nonlinearity.
+
+| figure | value | run |
+|---|---|---|
+| I_u at 1.8 V, tt, −40 / 27 / 125 °C | 0.331 / 0.429 / 0.570 µA | row `unit_current` |
+| I_u over every corner, supply and temperature | 0.287 µA (ss, 1.62 V, −40 °C) to 0.675 µA (ff, 1.98 V, 125 °C) | row `unit_current` |
+| ΔVBE_b across Rb, tt, −40 / 27 / 125 °C | 43.85 / 56.80 / 75.45 mV | `make loop` |
+| σ of the op-amp's input offset, tt, 27 °C | 2.72 mV over 39 samples, so σ of I_u is about 4.8 % | `signoff sim signoff/frontend.toml loop --schematic --samples 40`, which voided one sample with an overflow in Rb's body |
+
+Rb has four segments, so a short across one raises the current by a third, which leaves
+the operating-point window at ff, 125 °C (below). Rb sits at the extractable width of
+0.69 µm. ngspice keeps simulated Rb flat over temperature, while the card's tc1 of about
+−2.47e-3/K would raise the hot current on silicon by about a quarter (the design review
+record, DR-3).
+
+## Supply current
+
+The locked row holds the supply current at 1.8 V to at most 25 µA.
+
+| corner | −40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | 4.46 µA | 5.82 µA | 7.77 µA |
+| ss | 3.85 µA | 5.04 µA | 6.73 µA |
+| ff | 5.28 µA | 6.86 µA | 9.23 µA |
+| ff_res_high | 3.97 µA | 5.14 µA | 6.89 µA |
+| ss_res_low | 5.15 µA | 6.75 µA | 9.04 µA |
+
+The worst case is 9.23 µA at ff, 125 °C, a margin of 15.8 µA (63 %). The plan budgets the silicon worst case at about 1.95
+times the simulated typical current, 11.3 µA by hand from the tt, 27 °C figure, still
+under the limit.
+
+## Mirror and DEM switches
+
+| figure | value | run |
+|---|---|---|
+| σ_ε, each output's deviation from the mean of the eight | 1.27 to 1.57 % | `make mirror-mc` (40 samples) |
+| σ of the outputs' mean against the reference | 1.38 % | same |
+| least drain-source voltage of a DEM unit, less its saturation voltage | 542 mV (ff, 1.62 V, −40 °C) | `make loop` |
+
+The units and switches are pfet_01v8_lvt rather than the plan's pfet_01v8, because the
+lvt switches drop less and leave the unit sources in saturation at 1.62 V. No cascode is
+needed, because the spread and linearity rows hold with wide margins. σ_ε of about 1.4 %
+lies inside the range the plan calls harmless for DEM (up to about 3 %) and well above the
+0.15 to 0.22 % that the skipped-rotation fault needs to be caught (DR-6).
+
+A heater gradient between the mirror's reference and its outputs moves the unit current
+by +0.60 %/K at tt (0.59 to 0.61 %/K over the corners, `make gradient`), which is 0.155 mV
+of VBE per kelvin. This is why reference, legs and outputs must share one centroid.
+
+## The op-amp's inputs and tail
+
+`make loop` runs every corner at 1.62, 1.8 and 1.98 V and −40, 27 and 125 °C.
+
+| figure | value | where |
+|---|---|---|
+| INA | 546.0 to 830.8 mV | ff, 125 °C to ss, −40 °C |
+| input offset (systematic) | −0.18 to −1.26 mV | ss_res_low, −40 °C to ff_res_high, 125 °C |
+| tail drain-source voltage less its saturation voltage | 93.6 mV least | ss_res_low, 1.62 V, −40 °C |
+
+The input pair was widened from 8/4 to 16/2 µm, which keeps its gate area and lowers its
+source-gate voltage, so the tail keeps more than the 50 mV of margin it needs.
+
+## Loop stability
+
+The `stb` bench opens the loop between the second stage's drain and the mirror's gate line,
+where every loop of the core passes once the tail and sense copies sit in the mirror, and
+measures the return ratio by double injection (a series voltage and a shunt current, as in
+Middlebrook's and Tian's method). On the circuit as reviewed, a scratch deck that broke
+the loop at the second stage's gate, as the review did, and one that broke it at the gate
+line gave the same 28.4° and 8.6 dB at tt, 27 °C. Those scratch decks are not kept.
+
+| corner | PM −40 / 27 / 125 °C | GM −40 / 27 / 125 °C | unity gain at 27 °C |
+|---|---|---|---|
+| tt | 84.7 / 82.5 / 81.9° | 37.2 / 25.8 / 22.3 dB | 425 kHz |
+| ss | 87.5 / 86.3 / 85.9° | 39.2 / 29.3 / 23.6 dB | 280 kHz |
+| ff | 77.8 / 77.1 / 76.9° | 25.9 / 23.8 / 21.4 dB | 610 kHz |
+| ff_res_high | 85.8 / 85.3 / 85.5° | 23.8 / 22.1 / 19.6 dB | 480 kHz |
+| ss_res_low | 83.0 / 80.2 / 78.5° | 40.1 / 29.6 / 24.7 dB | 388 kHz |
+
+Run: `make stb`. The rows ask for at least 60° and 10 dB, so they hold with 16.9° to spare
+at ff, 125 °C and 9.6 dB to spare at ff_res_high, 125 °C. DC loop gain is 35.1 to 37.6 dB.
+
+The compensation was chosen by these steps, each swept over the nine corner and
+temperature points in scratch runs that are not kept.
+
+1. More capacitance alone needed 16 MIM units (3.2 pF) for about 58° at ff, because the
+   mirror's gate line, a pole near the unity gain, was left in place.
+2. A reference of two units doubles that pole's frequency and costs one unit current.
+3. A lead zero in series with the capacitor cancels most of the remaining phase. A
+   res_xhigh_po lead resistor ran away in a power-up transient (the design review record,
+   RV-1a), so the resistor is res_high_po, whose model is linear.
+4. Eight MIM units with 72 µm of res_high_po balance the two margins. Six units with a
+   larger resistor gave 71.8° and 17.0 dB, and left too little room for layout.
+
+The room for layout was tried with `wire_c`, a capacitance the bench adds three times on
+the gate line and once on each op-amp input.
+
+| added wiring capacitance | least PM | least GM | run |
+|---|---|---|---|
+| none | 76.9° | 19.6 dB | `make stb` |
+| 50 fF | 69.4° | 18.1 dB | `signoff sim signoff/frontend.toml stb --schematic --at wire_c=50f,100f` |
+| 100 fF | 62.9° | 17.6 dB | same |
+
+The bench also steps the injected current and prints the transient's `overshoot_pct`,
+while `intratherm.analysis.stb` prints `predicted_overshoot_pct`, the overshoot of
+T/(1+T) computed from the AC rows. With the margins above neither overshoots (0 to
+0.001 %). A loop made nearly unstable with `wire_c` = 1 pF gives the second method
+something to compare.
+
+| corner, temperature | PM | transient | predicted from T |
+|---|---|---|---|
+| tt, −40 °C | 28.6° | 47.6 % | 44.8 % |
+| tt, 27 °C | 21.9° | 55.2 % | 54.7 % |
+| tt, 125 °C | 18.3° | 61.0 % | 60.6 % |
+| ff, −40 °C | 16.1° | 64.4 % | 64.1 % |
+| ff, 27 °C | 14.6° | 67.4 % | 66.9 % |
+| ff, 125 °C | 12.7° | 70.7 % | 70.2 % |
+
+Run: `signoff sim signoff/frontend.toml stb --schematic --corner tt,ff --at wire_c=1p,2p`
+at commit a1f5c0c. The two agree within 2.8 points, so the AC loop
+gain and its margins rest on a second simulation. At 2 pF the loop is unstable at five of
+the six points, and the predicted figure is refused there, as it must be.
+
+The capacitor takes eight plates of 10 x 10 µm, 800 µm² of MIM, a little over 900 µm² as
+a 2 x 4 array by hand. It is stacked over the mirror bank, so it adds to the area row only
+where it reaches past the circuits under it. The lead resistor is 72 µm of 0.35 µm poly,
+folded.
+
+## Start-up
+
+No bench sets `.nodeset` or `.ic` on the loop.
+
+| figure | value | run |
+|---|---|---|
+| I_u 200 µs after a 1 µs ramp, every corner at −40 and 125 °C | 0.287 to 0.675 µA | row `startup_fast_ramp` |
+| the same after a 1 ms ramp | 0.287 to 0.675 µA | row `startup_slow_ramp` |
+| I_u after both ramps, 20 mismatch samples, ss, 1.62 V, −40 °C | 0.2170 µA least, 0.2844 µA mean, σ 0.0252 µA | `signoff sim signoff/frontend.toml startup --schematic --corner ss,ss_res_low --samples 20 --at temp=-40` |
+| the same at ss_res_low | 0.2975 µA least, σ 0.0324 µA | same |
+| with injector and tail floor removed (fault `start_up_removed`) | the fast-ramp row fails | faults check |
+
+The DC operating point alone cannot show a dead core, because ngspice finds the running
+loop even with no start-up at all. The power-up rows carry the check.
+
+The mismatch samples start, but the least of them sits 8.5 % above the 0.20 µA floor of
+the row. The op-amp's offset sets that spread, and the row itself is judged without
+mismatch.
+
+## Operating-point window and ripple
+
+The window of 0.20 to 0.80 µA holds I_u at every corner, at 1.62, 1.8 and 1.98 V and at
+−40, 27, 85 and 125 °C (0.287 to 0.675 µA). A shorted Rb segment raises I_u by a third, to about
+0.90 µA by hand at ff, 125 °C, outside the window. A dead core gives 0.
+
+The gate line's peak-to-peak ripple 50 to 60 µs after power-up at most 0.06 µV (row
+`bias_ripple`, at most 1 mV). With the compensation capacitor open in the top cell the
+loop rings at up to 403 mV, which the row catches (fault `compensation_open_at_top`).
+
+## ΔVBE: value, spread and linearity
+
+| figure | value | limit | run |
+|---|---|---|---|
+| DEM-averaged ΔVBE, 27 °C, every corner | 42.10 to 42.13 mV | 41.69 to 42.53 mV | row `dvbe_value` |
+| σ/mean of the DEM average, 40 samples | 5.23e-5 (9.6 times under the limit) | 5e-4 | row `dvbe_spread` |
+| σ/mean, 300 samples | 5.20e-5 | | `make mc RUNS=300` |
+| nonlinearity, tt / ss / ff / ff_res_high / ss_res_low | 0.129 / 0.105 / 0.155 / 0.109 / 0.152 %, worst at 125 °C | 0.3 % | row `dvbe_linearity` |
+| ΔVBE at −40 / 27 / 125 °C, tt | 32.69 / 42.11 / 55.97 mV | | sweep bench |
+| VBE of the 1-unit BJT at −40 / 27 / 125 °C, tt | 767.6 / 639.3 / 441.0 mV | | sweep bench |
+
+The ΔVBE window is the Gummel-Poon value of the card at the unit current, ±1 %. NF = 1.0009
+and the reverse Early voltage of 4.3 V give η = 1.00805, so η (kT/q) ln 5 = 41.97 mV at
+27 °C. The base current's share of the emitter current falls from 6.6 % to 6.1 % between
+the two BJTs and high injection adds a little, which brings the hand value to 42.11 mV.
+`tests/test_dvbe_hand_value.py` solves the card's equations and checks the window against
+them. A steering of 2:4 in every state would give 18.1 mV and one inverted switch 60.7 mV,
+and both fall outside (fault `dem_switch_inverted`).
+
+## Heater
+
+The heater is one res_generic_m2 strip, 11 µm wide, sized for 16.85 Ω at 27 °C (tt) so
+that every corner stays inside 17 Ω ±20 %. ngspice computes R = rsh l / (w − 2 dw) from
+the card, because the instance gives no `r=`. ngspice drops the card's `tref = 30`, so
+27 °C is the card's nominal temperature.
+
+| quantity | tt | ss, res high | ff, res low |
+|---|---|---|---|
+| rsh | 0.124 Ω/sq | 0.143 Ω/sq | 0.105 Ω/sq |
+| dw, taken off each edge | 0.0195 µm | 0.032 µm | 0.007 µm |
+| effective width | 10.961 µm | 10.936 µm | 10.986 µm |
+| R for l = 1489.46 µm | 16.850 Ω | 19.476 Ω | 14.236 Ω |
+
+These are hand values. The heater bench arrives with the heater's layout, and a test will
+hold the hand value against it within 2 %.
+
+## Simulator notes
+
+- The `stb` and `loop` benches solve their operating point by source stepping
+  (`.option gminsteps=0`), because ngspice's gmin stepping landed on a false solution
+  with Rb's top at 4 V at ff, 125 °C. At tt, −40 °C source stepping fails and ngspice's
+  transient fallback finds the point, which the `stb` bench then checks (inputs within
+  5 mV, Rb's top at least 0.3 V below VDD).
+- The supply bench reads the unit current with an ideal follower. The trapezoidal rule
+  rings undamped around that follower, which was the drift of 0.5 % seen earlier in the
+  startup bench, so the follower's transient integrates with Gear. The ripple row reads the
+  first transient, which has no follower and keeps the trapezoidal rule, because Gear
+  damps a real ringing loop at 100 ns steps.
+- The 1 ms ramp at 125 °C takes 1.5 to 5.5 minutes of ngspice time, because Newton needs
+  about 26 iterations a step while the supply is between 0.1 and 0.3 V. Lower gmin, Gear,
+  KLU and looser tolerances each helped one corner and slowed another, so the bench keeps
+  ngspice's defaults.
+
+## Not yet studied
+
+- Layout parasitics, beyond the added capacitance of the `stb` bench.
+- The heater's gradient on the op-amp's input pair.
+- Rb's temperature coefficient on silicon (DR-3).
