@@ -67,7 +67,7 @@ The characterisation targets run on the schematic and feed the sizing study.
 |---|---|
 | `supply` | `idd_ua` in DEM state 0, `pg_ripple_mv` on the mirror's gate line, and `iu_ua`, the unit current |
 | `startup` | `iu_1us_ua` and `iu_1ms_ua`, the unit current 200 µs after a supply ramp of 1 µs or 1 ms |
-| `stb` | `dc_gain_db`, `ugf_khz`, `pm_deg` and `gm_db` of the bias loop, and `overshoot_pct` of a current step |
+| `stb` | `dc_gain_db`, `ugf_khz`, `pm_deg` and `gm_db` of the bias loop, `overshoot_pct` of a current step, and `predicted_overshoot_pct`, the same overshoot computed from the loop gain |
 | `dem` | `dvbe_mv`, the DEM average at 27 °C, and each state's ΔVBE and VBE |
 | `sweep` | `dvbe_nonlin_pct`, and VBE and ΔVBE at −40, 27 and 125 °C |
 | `mirror`, `loop`, `gradient` | characterisation only |
