@@ -46,7 +46,7 @@ Review of the plan
      - No fix in the design, because the simulator is at fault. The supply budget allows
        for the silicon current, about 1.25 times the simulated one when hot.
      - ``test_xhigh_po_follows_its_card_temperature_coefficient`` (strict expected
-       failure, listed below) and ``test_simulated_xhigh_po_is_flat_over_temperature``.
+       failure, listed below) and ``test_xhigh_po_is_flat_over_temperature_in_ngspice``.
        The datasheet run with Rb's coefficient written in is not made yet.
    * - DR-4
      - One shorted Rb segment raises the supply current to about 11 µA, far under the
