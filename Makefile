@@ -19,6 +19,7 @@ gds: $(VENV)/installed
 
 check-ring: $(VENV)/installed
 	$(PYTHON) -m intratherm.checks.ring build/gds/pnp_array.gds
+	$(PYTHON) -m intratherm.checks.ring build/gds/bias_pnp.gds
 
 # Sign off both configurations at once, each line tagged with its configuration as it
 # arrives, and a count of simulations every 30 s while the benches run silently.

@@ -9,10 +9,15 @@ from typing import Callable
 import gdstk
 
 from . import tech
-from .primitives.pnp import pnp_array
+from .primitives.heater import heater
+from .primitives.pnp import bias_pnp, pnp_array
+from .primitives.resistor import rb_segments
 
 GENERATORS: dict[str, Callable[[], gdstk.Cell]] = {
     "pnp_array": pnp_array,
+    "bias_pnp": bias_pnp,
+    "rb_segments": rb_segments,
+    "heater": heater,
 }
 
 

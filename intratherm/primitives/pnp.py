@@ -9,6 +9,7 @@ from .. import tech
 from ..geometry import Box, box, cut_array, grow, label, ring, ring_cuts, square
 from ..tech import is_on_grid, on_grid
 
+W0P68 = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 W3P40 = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
 # Base ring width: one licon row with the tap enclosure of licon.7 on each side
@@ -60,15 +61,17 @@ def unit_geometry(device: str) -> UnitGeometry:
     return UnitGeometry(tech.PNP_EMITTERS[device])
 
 
-def unit_pnp(device: str = W3P40, dummy: bool = False) -> gdstk.Cell:
+def unit_pnp(device: str = W3P40, dummy: bool = False, base_tied: bool = False) -> gdstk.Cell:
     """One PNP without its collector.
 
     The p+ emitter sits in an n-well (the base, contacted by an n+ tap ring), and the
     p-substrate is the collector. An active unit carries emitter and base up to met1.
-    A dummy shorts emitter and base in li1 and runs that li1 out to the collector strip.
+    A unit with its base tied carries only the emitter up and runs the base's li1 out to
+    the collector strip. A dummy does that with emitter and base shorted in li1.
     """
     unit = unit_geometry(device)
-    cell = gdstk.Cell(f"pnp_{'dummy' if dummy else 'unit'}_{device.rsplit('_', 1)[-1]}")
+    kind = "dummy" if dummy else "diode" if base_tied else "unit"
+    cell = gdstk.Cell(f"pnp_{kind}_{device.rsplit('_', 1)[-1]}")
     emitter = square(0, 0, unit.emitter)
     base_outer = square(0, 0, 2 * unit.base_outer)
     nwell = square(0, 0, 2 * unit.nwell_half)
@@ -86,20 +89,26 @@ def unit_pnp(device: str = W3P40, dummy: bool = False) -> gdstk.Cell:
     cut_array(cell, tech.LICON, emitter, tech.LICON_W, tech.LICON_SPACE, tech.DIFF_ENC_LICON)
     ring_cuts(cell, tech.LICON, base_outer, BASE_TAP_W, tech.LICON_W, tech.LICON_SPACE,
               BASE_TAP_W + tech.LICON_SPACE)
+    collector_reach = unit.collector_inner + BASE_TAP_W
     if dummy:
         # Tie emitter, base and collector in li1
-        box(cell, tech.LI, square(0, 0, 2 * (unit.collector_inner + BASE_TAP_W)))
+        box(cell, tech.LI, square(0, 0, 2 * collector_reach))
         return cell
 
-    # Carry emitter and base up to met1
+    # Carry the emitter up to met1, and the base with it unless it is tied to the collector
     box(cell, tech.LI, emitter)
-    ring(cell, tech.LI, base_outer, BASE_TAP_W)
+    if base_tied:
+        ring(cell, tech.LI, square(0, 0, 2 * collector_reach), collector_reach - unit.base_inner)
+    else:
+        ring(cell, tech.LI, base_outer, BASE_TAP_W)
     pad = emitter_pad(unit)
     cut_array(cell, tech.MCON, pad, tech.MCON_W, tech.MCON_SPACE, tech.MET1_ENC_MCON)
-    ring_cuts(cell, tech.MCON, base_outer, BASE_TAP_W, tech.MCON_W, tech.MCON_SPACE,
-              BASE_TAP_W + tech.MCON_SPACE)
+    if not base_tied:
+        ring_cuts(cell, tech.MCON, base_outer, BASE_TAP_W, tech.MCON_W, tech.MCON_SPACE,
+                  BASE_TAP_W + tech.MCON_SPACE)
     box(cell, tech.MET1, pad)
-    ring(cell, tech.MET1, base_outer, BASE_TAP_W)
+    if not base_tied:
+        ring(cell, tech.MET1, base_outer, BASE_TAP_W)
     return cell
 
 
@@ -108,8 +117,10 @@ def emitter_pad(unit: UnitGeometry, cx: float = 0, cy: float = 0) -> Box:
     return square(cx, cy, min(unit.emitter, tech.MET_WIDE_W))
 
 
-# Site roles of the 3 x 3 array, north row first: A and B are Q_A and Q_B, d a dummy.
+# Site roles of a 3 x 3, north row first. In pnp_array, A and B are Q_A and Q_B and d is a
+# dummy. In bias_pnp, 1 is Q1 and 8 one of the eight units around it.
 CROSS_ROLES = ("dBd", "AdA", "dBd")
+CENTRE_ROLES = ("888", "818", "888")
 
 
 def pnp_array(pitch: float | None = None, device: str = W3P40) -> gdstk.Cell:
@@ -121,8 +132,42 @@ def pnp_array(pitch: float | None = None, device: str = W3P40) -> gdstk.Cell:
     array, so every unit sees the same surroundings.
     """
     unit = unit_geometry(device)
+    pitch = _checked_pitch(unit, pitch)
+    active = unit_pnp(device)
+    dummy = unit_pnp(device, dummy=True)
+    top, edge = _unit_grid("pnp_array", CROSS_ROLES, {"A": active, "B": active, "d": dummy},
+                           unit, pitch)
+    _emitter_wiring(top, unit, pitch, edge)
+    _base_wiring(top, unit, pitch)
+    return top
+
+
+def bias_pnp(pitch: float | None = None, device: str = W0P68) -> gdstk.Cell:
+    """The bias core's PNP pair in a 3 x 3, with ports E1, E8 and VSS.
+
+    Q1 is the centre unit, and the eight units around it in parallel make the other side
+    of the 1 : 8 pair. Every base is tied to the collector in li1, so bases and collectors
+    are all VSS. Strips and guard ring are drawn as in pnp_array.
+    """
+    unit = unit_geometry(device)
+    pitch = _checked_pitch(unit, pitch)
+    diode = unit_pnp(device, base_tied=True)
+    top, edge = _unit_grid("bias_pnp", CENTRE_ROLES, {"1": diode, "8": diode}, unit, pitch)
+
+    # Join the eight outer emitters in a met1 loop
+    ring(top, tech.MET1, square(0, 0, 2 * pitch + EMITTER_STRAP_WIDTH), EMITTER_STRAP_WIDTH)
+    label(top, tech.MET1, "E8", 0, pitch)
+
+    # Strap E1 on met2 over the loop
+    _emitter_via(top, unit, 0, 0, tech.MET2)
+    _strap(top, tech.MET2, "E1", edge, across=True)
+    return top
+
+
+def _checked_pitch(unit: UnitGeometry, pitch: float | None) -> float:
+    """The unit pitch, by default the least that the n-well spacing allows."""
     if pitch is None:
-        pitch = unit.min_pitch
+        return unit.min_pitch
     if isinstance(pitch, bool) or not isinstance(pitch, (int, float)) or pitch <= 0:
         raise ValueError(f"pitch must be a positive length in um, got {pitch!r}")
     if not is_on_grid(pitch):
@@ -130,17 +175,22 @@ def pnp_array(pitch: float | None = None, device: str = W3P40) -> gdstk.Cell:
     if pitch < unit.min_pitch - 1e-9:
         raise ValueError(f"pitch {pitch} um is below {unit.min_pitch:.3f} um, the least that "
                          "keeps n-wells of neighbouring units apart (nwell.2a)")
+    return pitch
 
+
+def _unit_grid(name: str, roles: tuple[str, ...], sites: dict[str, gdstk.Cell],
+               unit: UnitGeometry, pitch: float) -> tuple[gdstk.Cell, float]:
+    """Units placed by role on one pitch, with collector strips and guard ring.
+
+    Returns the cell and the half-side of the guard ring's outer edge.
+    """
     # Place units by role
-    active = unit_pnp(device)
-    dummy = unit_pnp(device, dummy=True)
-    top = gdstk.Cell("pnp_array")
-    size = len(CROSS_ROLES)
+    top = gdstk.Cell(name)
+    size = len(roles)
     centres = [(i - (size - 1) / 2) * pitch for i in range(size)]
-    for row, roles in enumerate(CROSS_ROLES):
-        for column, role in enumerate(roles):
-            site = dummy if role == "d" else active
-            top.add(gdstk.Reference(site, (centres[column], centres[size - 1 - row])))
+    for row, row_roles in enumerate(roles):
+        for column, role in enumerate(row_roles):
+            top.add(gdstk.Reference(sites[role], (centres[column], centres[size - 1 - row])))
 
     # Strip k runs between units k - 1 and k, so the first and last are guard-ring sides.
     strip_width = pitch - 2 * unit.collector_inner
@@ -150,9 +200,7 @@ def pnp_array(pitch: float | None = None, device: str = W3P40) -> gdstk.Cell:
     edge = strips[-1][1]
     _collector(top, strips)
     _guard_ring(top, (-edge, -edge, edge, edge), strip_width)
-    _emitter_wiring(top, unit, pitch, edge)
-    _base_wiring(top, unit, pitch)
-    return top
+    return top, edge
 
 
 def _collector(top: gdstk.Cell, strips: list[tuple[float, float]]) -> None:
@@ -193,21 +241,38 @@ def _emitter_wiring(top: gdstk.Cell, unit: UnitGeometry, pitch: float, edge: flo
     both reach the array's edge at the same length."""
     # Strap EA on met2
     for cx in (-pitch, pitch):
-        pad = emitter_pad(unit, cx, 0)
-        cut_array(top, tech.VIA1, pad, tech.VIA1_W, tech.VIA1_SPACE, tech.MET1_ENC_VIA1)
-        box(top, tech.MET2, pad)
-    box(top, tech.MET2, (-edge, -EMITTER_STRAP_WIDTH / 2, edge, EMITTER_STRAP_WIDTH / 2))
-    label(top, tech.MET2, "EA", -edge + EMITTER_STRAP_WIDTH / 2, 0)
+        _emitter_via(top, unit, cx, 0, tech.MET2)
+    _strap(top, tech.MET2, "EA", edge, across=True)
 
     # Strap EB on met3
     for cy in (-pitch, pitch):
-        pad = emitter_pad(unit, 0, cy)
-        cut_array(top, tech.VIA1, pad, tech.VIA1_W, tech.VIA1_SPACE, tech.MET1_ENC_VIA1)
-        box(top, tech.MET2, pad)
+        _emitter_via(top, unit, 0, cy, tech.MET3)
+    _strap(top, tech.MET3, "EB", edge, across=False)
+
+
+def _emitter_via(top: gdstk.Cell, unit: UnitGeometry, cx: float, cy: float,
+                 metal: tech.Layer) -> None:
+    """Vias from a unit's met1 emitter pad up to met2, or on to met3."""
+    if metal not in (tech.MET2, tech.MET3):
+        raise ValueError(f"emitter vias reach met2 or met3, not {metal.name}")
+    pad = emitter_pad(unit, cx, cy)
+    cut_array(top, tech.VIA1, pad, tech.VIA1_W, tech.VIA1_SPACE, tech.MET1_ENC_VIA1)
+    box(top, tech.MET2, pad)
+    if metal == tech.MET3:
         cut_array(top, tech.VIA2, pad, tech.VIA2_W, tech.VIA2_SPACE, tech.MET2_ENC_VIA2)
         box(top, tech.MET3, pad)
-    box(top, tech.MET3, (-EMITTER_STRAP_WIDTH / 2, -edge, EMITTER_STRAP_WIDTH / 2, edge))
-    label(top, tech.MET3, "EB", 0, edge - EMITTER_STRAP_WIDTH / 2)
+
+
+def _strap(top: gdstk.Cell, metal: tech.Layer, port: str, edge: float, across: bool) -> None:
+    """A labelled strap through the centre from edge to edge, west-east if `across`,
+    else south-north. The label sits at the west or north end."""
+    half = EMITTER_STRAP_WIDTH / 2
+    if across:
+        box(top, metal, (-edge, -half, edge, half))
+        label(top, metal, port, -edge + half, 0)
+    else:
+        box(top, metal, (-half, -edge, half, edge))
+        label(top, metal, port, 0, edge - half)
 
 
 def _base_wiring(top: gdstk.Cell, unit: UnitGeometry, pitch: float) -> None:
