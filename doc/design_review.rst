@@ -27,18 +27,24 @@ Review of the plan
        20.4 Ω limit (ngspice 45, run by the review of the plan). ngspice ignores
        ``tref = 30`` and narrows metal 2 by ``dw``.
      - moderate
-     - The heater aims at 16.85 Ω at tt, with squares counted as Magic counts them.
-       The schematic heater gives 16.850, 19.476 and 14.236 Ω at tt, ss and ff.
-     - Open until the heater is drawn: the heater bench at every corner and a test of
-       the hand value against it (``bench:heater``, ``cell:heater``).
+     - The heater aims at 16.85 Ω at tt, with squares counted as Magic counts them
+       (135.41 squares, each bend one square). The extracted heater gives 16.850, 19.476
+       and 14.236 Ω at tt, ss and ff. On silicon a bend carries current like about 0.56
+       squares, so the strip may read about 8 % low, 13.0 Ω at ff. That is not fixed and
+       no row can see it.
+     - Row ``heater_resistance`` on the extracted heater at every corner, and
+       ``tests/test_heater.py``, which holds the hand value rsh x squares x w / (w − 2 dw)
+       against the bench within 2 % (commit fe2c6d3).
    * - DR-2
      - A 2 to 4 µm heater band at 0.2 A carries 38 to 70 mA/µm and runs hundreds of
        kelvin above the silicon.
      - serious
-     - The schematic heater is 11 µm wide and 1489 µm long, 16 384 µm² of metal 2. The
-       drawn heater must hold the power density to that of the paper.
-     - Open until the heater is drawn: a thermal estimate in the datasheet and a test of
-       the drawn metal area and width (``cell:heater``).
+     - The heater is 11.1 µm wide with 16 706 µm² of metal 2, so 0.674 W at tt makes
+       40.3 W/mm², under the paper's 41 W/mm². The wire runs about 58 K above the
+       silicon during a pulse, and the pulses' duty cycle must stay under about 11 % for
+       the metal's current rating.
+     - ``tests/test_heater.py`` reads the drawn metal area and width back from the GDS.
+       The thermal estimate is in the datasheet.
    * - DR-3
      - ngspice drops the temperature coefficient of res_xhigh_po, so simulated Rb is flat
        over temperature while the card predicts 0.78 of its 27 °C value at 125 °C.
@@ -101,8 +107,9 @@ Review of the plan
      - moderate
      - Rb uses the 0.69 µm width. The op-amp's input stage was checked at every corner,
        supply and temperature.
-     - ``make loop`` (inputs and tail headroom, sizing study). The extraction of
-       ``rb_segments`` is open (``cell:rb_segments``).
+     - ``make loop`` (inputs and tail headroom, sizing study). LVS of ``rb_segments``
+       extracts four res_xhigh_po_0p69 devices, and ``tests/test_rb_segments.py`` holds
+       the drawn width to the extractable ones (commit fe2c6d3).
 
 Second review of the plan
 -------------------------
@@ -205,15 +212,15 @@ Review of the schematic front end
      - None. The bias ratio only sets the current level, which calibration absorbs, and
        no row should see a 6 % shift inside a 0.29 to 0.67 µA spread. LVS catches the
        missing device once ``bias_pnp`` is drawn.
-     - LVS of ``bias_pnp`` (open, ``cell:bias_pnp``).
+     - LVS of ``bias_pnp`` fails with eight units drawn of nine (commit fe2c6d3).
    * - Mutant
      - One Rb segment at half length raises the unit current to 0.762 µA, inside the
        0.80 µA window.
      - moderate
      - LVS does not compare resistor bodies, so a wrong segment would pass layout too.
-       A row should see it.
-     - Open: a resistance bench on the extracted ``rb_segments`` arrives with its layout
-       (``cell:rb_segments``).
+       Row ``rb_value`` holds the extracted Rb to 132.48 kΩ ±6.25 %, at tt only, because
+       the sheet resistance alone moves Rb by ±15 % over the corners.
+     - Fault ``rb_segment_half_length``, caught by the row (commit fe2c6d3).
 
 Two more weaknesses were found while these were fixed, and both are covered now.
 

@@ -40,10 +40,10 @@ and `signoff run` compares the copy with the lock.
 
 | target | what it does |
 |---|---|
-| `make` | builds the views (GDS of every drawn cell) into `build/gds` |
+| `make` | builds the views (GDS of every drawn cell, with Magic for the Rb segments) into `build/gds` |
 | `make signoff` | builds the views, then signs off both configurations at once |
 | `make test` | runs the pytest suite, one line per test |
-| `make check-ring` | runs the closed guard-ring check on the PNP array |
+| `make check-ring` | runs the closed guard-ring check on both PNP arrays |
 | `make bench` | times the layout build |
 | `make mc RUNS=300` | the dem bench on 300 mismatch samples (the specification keeps 40) |
 | `make mirror-mc` | the unit sources' mismatch on 40 samples |
@@ -58,7 +58,10 @@ The characterisation targets run on the schematic and feed the sizing study.
 | cell | views | status |
 |---|---|---|
 | `pnp_array` | schematic, layout | 3 x 3 W3p40L3p40 substrate PNPs with five dummies, shared collector strips and a closed p+ guard ring, clean in DRC, LVS and extraction |
-| `bias_pnp`, `rb_segments`, `pfet_mirror`, `dem_switch`, `bias_amp`, `mim_array`, `heater` | schematic | sized in the sizing study, layouts to come |
+| `bias_pnp` | schematic, layout | nine W0p68L0p68 PNPs at 1 : 8 in a 3 x 3 with a closed guard ring, clean in DRC, LVS and extraction |
+| `rb_segments` | schematic, layout | four res_xhigh_po_0p69 segments around the PNP array's opening, drawn by Magic's own generator, clean in DRC, LVS and extraction |
+| `heater` | schematic, layout | an 11.1 µm metal-2 strip in four loops around the heated zone, clean in DRC, LVS and extraction |
+| `pfet_mirror`, `dem_switch`, `bias_amp`, `mim_array` | schematic | sized in the sizing study, layouts to come |
 | `frontend` | schematic | the whole front end, every binding row but area and heater resistance met on the schematic |
 
 ## Benches
@@ -70,6 +73,8 @@ The characterisation targets run on the schematic and feed the sizing study.
 | `stb` | `dc_gain_db`, `ugf_khz`, `pm_deg` and `gm_db` of the bias loop, `overshoot_pct` of a current step, and `predicted_overshoot_pct`, the same overshoot computed from the loop gain |
 | `dem` | `dvbe_mv`, the DEM average at 27 °C, and each state's ΔVBE and VBE |
 | `sweep` | `dvbe_nonlin_pct`, and VBE and ΔVBE at −40, 27 and 125 °C |
+| `heater` | `r_ohm`, the heater's resistance at 10 mA |
+| `rb` | `rb_kohm`, Rb at the unit current |
 | `mirror`, `loop`, `gradient` | characterisation only |
 
 The `stb` and `sweep` figures are computed from the run's own files by

@@ -1,8 +1,9 @@
 # Sizing study of the front end
 
 This study explains how each size of the front end was chosen and names the run that
-supports it. Every figure comes from the schematic, because no cell but `pnp_array` is
-laid out yet, simulated by ngspice 45 with the PDK's combined models through `signoff`.
+supports it. Every figure of the bias loop comes from the schematic, because the front end
+is not laid out as a whole yet, simulated by ngspice 45 with the PDK's combined models
+through `signoff`.
 Unless a row says otherwise, a figure comes from `make signoff` at commit ac107cb on an
 8-core machine, and a `make` target in a row names a characterisation run at the same
 commit.
@@ -20,7 +21,7 @@ commit.
 | op-amp tail | `bias_amp` | pfet_01v8_lvt 16/1 µm on a bias line of its own (nfet mirror 2/8 µm from the bias copy), and a floor of five pfet_01v8 1/20 µm in series |
 | start-up | `bias_amp` | pull-down nfet 4/0.15 µm held off, injector pfet 0.42/1 µm, hold capacitor nfet 5/5 µm |
 | compensation | `bias_amp`, `mim_array` | res_high_po_0p35 of 72 µm in series with eight cap_mim_m3_1 units of 10 x 10 µm |
-| heater | `heater` | res_generic_m2, 11 µm wide and 1489.46 µm long |
+| heater | `heater` | res_generic_m2, 11.1 µm wide and 1503.05 µm long as Magic extracts it |
 
 ## How the bias loop works
 
@@ -233,20 +234,22 @@ and both fall outside (fault `dem_switch_inverted`).
 
 ## Heater
 
-The heater is one res_generic_m2 strip, 11 µm wide, sized for 16.85 Ω at 27 °C (tt) so
-that every corner stays inside 17 Ω ±20 %. ngspice computes R = rsh l / (w − 2 dw) from
-the card, because the instance gives no `r=`. ngspice drops the card's `tref = 30`, so
-27 °C is the card's nominal temperature.
+The heater is one res_generic_m2 strip, sized for 16.85 Ω at 27 °C (tt) so that every
+corner stays inside 17 Ω ±20 %. ngspice computes R = rsh l / (w − 2 dw) from the card,
+because the instance gives no `r=`. ngspice drops the card's `tref = 30`, so 27 °C is the
+card's nominal temperature. The strip is 11.1 µm wide, because at 11.0 µm it would carry
+41.1 W/mm² at tt, just over the paper's density, and Magic extracts it as 135.41 squares.
 
 | quantity | tt | ss, res high | ff, res low |
 |---|---|---|---|
 | rsh | 0.124 Ω/sq | 0.143 Ω/sq | 0.105 Ω/sq |
 | dw, taken off each edge | 0.0195 µm | 0.032 µm | 0.007 µm |
-| effective width | 10.961 µm | 10.936 µm | 10.986 µm |
-| R for l = 1489.46 µm | 16.850 Ω | 19.476 Ω | 14.236 Ω |
+| effective width | 11.061 µm | 11.036 µm | 11.086 µm |
+| R for l = 1503.05 µm | 16.850 Ω | 19.476 Ω | 14.236 Ω |
 
-These are hand values. The heater bench arrives with the heater's layout, and a test will
-hold the hand value against it within 2 %.
+The heater bench on the extracted cell gives the same three values (row
+`heater_resistance`), and `tests/test_heater.py` holds the bench against this hand value
+within 2 %. The datasheet gives the layout, the pulse rating and the thermal estimate.
 
 ## Simulator notes
 
