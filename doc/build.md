@@ -7,8 +7,13 @@ wall time. It is a benchmark to read, not a timed test.
 
 | figure | value | run |
 |---|---|---|
-| build_all_s (every view) | 0.014 s | `make bench`, commit 0c4f3dd, 8-core machine |
+| build_all_s (every view) | 0.594 s | `make bench`, commit 4829c12, 8-core machine |
 | build_pnp_array_s | 0.012 s | same run |
+| build_bias_pnp_s | 0.004 s | same run |
+| build_rb_segments_s | 0.598 s | same run |
+| build_heater_s | 0.001 s | same run |
+
+Nearly all of the build's time is the batch run of Magic that draws the Rb segments.
 
 ## Sign-off timing
 
