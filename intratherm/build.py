@@ -8,7 +8,7 @@ from typing import Callable
 
 import gdstk
 
-from . import tech
+from . import magic, tech
 from .primitives.heater import heater
 from .primitives.pnp import bias_pnp, pnp_array
 from .primitives.resistor import rb_segments
@@ -52,7 +52,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         for path in build(args.cells or list(GENERATORS), args.out):
             print(f"wrote {path}")
-    except (KeyError, ValueError, tech.KitError) as err:
+    except (KeyError, ValueError, tech.KitError, magic.MagicError) as err:
         print(f"build: {err}", file=sys.stderr)
         return 1
     return 0

@@ -24,17 +24,17 @@ at once.
 | item | seconds |
 |---|---|
 | frontend: lock | 0 |
-| frontend: drc | 6 |
+| frontend: drc (pnp_array, bias_pnp, rb_segments, heater) | 7 |
 | frontend: lvs | 1 |
 | frontend: pex | 1 |
-| frontend: spec (supply 60 runs, startup 10, stb 15, dem 45, sweep 5 of 34 temperatures each) | 500 |
-| frontend: faults (five planted faults) | 113 |
+| frontend: spec (supply 60 runs, startup 10, stb 15, dem 45, sweep 5 of 34 temperatures each, heater 5, rb 1) | 417 |
+| frontend: faults (six planted faults) | 76 |
 | sram: every check | 0 (no cell has a layout yet) |
-| `make test` (232 tests) | 27 |
-| whole `.ci/run`, Python environment set up included | 665 |
+| `make test` (302 tests) | 33 |
+| whole `.ci/run`, Python environment set up included | 557 |
 
-Run: `bash .ci/run` at commit e6542eb on an 8-core machine, while other simulations ran
-beside it, so the figures are upper bounds for that machine. The spec check's wall time is
-set by the 1 ms power-up ramps at 125 °C, which take 1.5 to 5.5 minutes of ngspice time
-each (the sizing study's simulator notes). The run used 26.5 minutes of processor time,
-so two cores need at least 13 minutes for it. It was not repeated on two cores.
+Run: `bash .ci/run` at commit 80ba7f9 on an 8-core machine, with another sign-off run
+ending beside it in its first two minutes. The
+spec check's wall time is set by the 1 ms power-up ramps at 125 °C, which take 1.5 to 5.5
+minutes of ngspice time each (the sizing study's simulator notes). The run used 27.8
+minutes of processor time, so two cores need at least 14 minutes for it.

@@ -105,6 +105,7 @@ side to the pads H1 and H2. In normal operation both ports are open.
 |---|---|---|
 | extracted device | sky130_fd_pr__res_generic_m2, w = 11.1 µm, l = 1503.05 µm (135.41 squares, each bend one square) | `signoff run signoff/frontend.toml`, lvs item heater, commit fe2c6d3 |
 | resistance at 27 °C, tt / ss / ff | 16.850 / 19.476 / 14.236 Ω | row `heater_resistance`, same run |
+| margin to the row (13.6 to 20.4 Ω) | 0.924 Ω (4.5 %) at ss, 0.636 Ω (4.7 %) at ff | same run |
 | hand value, rsh x squares x w / (w − 2 dw) | 16.850 / 19.476 / 14.236 Ω | `tests/test_heater.py`, commit fe2c6d3 |
 | outer area | 18 685 µm² (131.12 x 142.50 µm) | same sign-off run, figure heater.area_um2 |
 | metal-2 area | 16 706 µm² | `tests/test_heater.py` |

@@ -63,6 +63,7 @@ about 0.13 % of nonlinearity.
 | I_u at 1.8 V, tt, −40 / 27 / 125 °C | 0.331 / 0.429 / 0.570 µA | row `unit_current` |
 | I_u over every corner, supply and temperature | 0.287 µA (ss, 1.62 V, −40 °C) to 0.675 µA (ff, 1.98 V, 125 °C) | row `unit_current` |
 | ΔVBE_b across Rb, tt, −40 / 27 / 125 °C | 43.85 / 56.80 / 75.45 mV | `make loop` |
+| Rb at 27 °C, tt, extracted from the drawn segments | 132.48 kΩ | row `rb_value`, commit fe2c6d3 |
 | σ of the op-amp's input offset, tt, 27 °C | 2.72 mV over 39 samples, so σ of I_u is about 4.8 % | `signoff sim signoff/frontend.toml loop --schematic --samples 40`, which voided one sample with an overflow in Rb's body |
 
 Rb has four segments, so a short across one raises the current by a third, which leaves
