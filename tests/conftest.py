@@ -52,3 +52,14 @@ def run_module(module: str, *args: str, signoff_dir: Path | None = None) -> subp
         env["SIGNOFF_DIR"] = str(signoff_dir)
     return subprocess.run([sys.executable, "-m", module, *args],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+def kit_file(relative: str) -> Path:
+    """A file under $PDK_ROOT; a missing kit or file fails the test, never skips it."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the SKY130 kit cannot be found")
+    path = Path(root) / relative
+    if not path.is_file():
+        pytest.fail(f"the kit file is missing: {path}")
+    return path

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import functools
-import os
 import re
 import shutil
 import subprocess
@@ -14,7 +13,7 @@ import pytest
 from intratherm import build, tech
 from intratherm.build import write_gds
 from intratherm.primitives import heater
-from tests.conftest import ROOT, labels, region
+from tests.conftest import ROOT, kit_file, labels, region
 
 DBU_PER_UM = round(1 / tech.DBU)
 BUILT = ROOT / "build/gds/heater.gds"
@@ -67,15 +66,6 @@ def spice_number(text: str) -> float:
     assert match, f"not a SPICE number: {text!r}"
     return float(match.group(1)) * scale.get(match.group(2), 1)
 
-
-def kit_file(relative: str) -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the SKY130 kit cannot be found")
-    path = Path(root) / relative
-    if not path.is_file():
-        pytest.fail(f"the kit file is missing: {path}")
-    return path
 
 
 def kit_card(skew: str, corner_factor: float = 1.0) -> heater.Card:

@@ -1,13 +1,14 @@
 """Temperature coefficient of res_xhigh_po in ngspice."""
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests.conftest import kit_file
 
 MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"   # under $PDK_ROOT
 CORNER = "tt"
@@ -27,15 +28,6 @@ FLAT_TOLERANCE = 0.005
 def resistance_name(temp_c: int) -> str:
     return f"r_{'m' if temp_c < 0 else ''}{abs(temp_c)}c"
 
-
-def model_library() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the SKY130 kit cannot be found")
-    library = Path(root) / MODEL_LIBRARY
-    if not library.is_file():
-        pytest.fail(f"the kit's model library is missing: {library}")
-    return library
 
 
 def logical_lines(path: Path) -> list[str]:
@@ -156,7 +148,7 @@ def simulate(text: str, folder: Path) -> dict[str, float]:
 
 @pytest.fixture(scope="module")
 def segment(tmp_path_factory) -> dict[str, float]:
-    library = model_library()
+    library = kit_file(MODEL_LIBRARY)
     return simulate(deck(library, body_card(library)), tmp_path_factory.mktemp("xhigh_po_tc"))
 
 
