@@ -37,4 +37,10 @@ Run: `bash .ci/run` at commit 80ba7f9 on an 8-core machine, with another sign-of
 ending beside it in its first two minutes. The
 spec check's wall time is set by the 1 ms power-up ramps at 125 °C, which take 1.5 to 5.5
 minutes of ngspice time each (the sizing study's simulator notes). The run used 27.8
-minutes of processor time, so two cores need at least 14 minutes for it.
+minutes of processor time.
+
+The same script held to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME, commit
+a7b8299, whose cells and benches are those of 80ba7f9) took 823 s in all: spec 670 s,
+faults 93 s, drc 8 s, lvs 9 s, pex 9 s, `make test` 29 s. That is well inside the 60 minutes. The
+machine had eight cores, of which the run was allowed two, and a machine with only two
+may differ in memory bandwidth and cache.
