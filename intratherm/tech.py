@@ -42,6 +42,10 @@ VIA2 = Layer("via2", 69, 44)
 MET3 = Layer("met3", 70, 20)
 MET3_LABEL = Layer("met3.label", 70, 5)
 PNPID = Layer("pnp marker", 82, 44)
+POLY = Layer("poly", 66, 20)
+POLY_RES = Layer("poly.res", 66, 13)
+URPM = Layer("urpm", 79, 20)
+MET2_RESISTOR = Layer("met2.res", 69, 13)
 
 LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, MET3: MET3_LABEL, LI: LI_LABEL}
 
@@ -96,6 +100,11 @@ MET2_ENC_VIA2 = 0.085       # via2.4a: met2 enclosure of via2 on two adjacent ed
 MET3_ENC_VIA2 = 0.065       # m3.4: met3 enclosure of via2
 MET3_W = 0.30               # m3.1
 MET3_SPACE = 0.30           # m3.2
+MET2_WIDE_SPACE = 0.28      # m2.3ab: spacing of metal 2 wider than 3 um
+
+# Precision poly resistors (urpm.*, poly.9)
+URPM_SPACE = 0.84           # urpm.2
+POLY_DIFF_SPACE = 0.48      # poly.9: precision resistor to diffusion
 
 # Emitter side of each PNP the kit has a model for
 PNP_EMITTERS = {

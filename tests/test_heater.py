@@ -57,7 +57,7 @@ def read_gds(path: Path):
 
 
 def marker(layout, top) -> kdb.Region:
-    return region(layout, top, heater.MET2_RESISTOR)
+    return region(layout, top, tech.MET2_RESISTOR)
 
 
 def spice_number(text: str) -> float:
@@ -229,7 +229,7 @@ def test_outer_area_by_hand(heater_layout):
     """Four rows on three sides and five on the south: (Z + 8w + 6g) x (Z + 9w + 7g)."""
     layout, top, _ = heater_layout
     outline = top.dbbox()
-    zone, width, space = heater.ZONE, heater.WIDTH, heater.MET2_WIDE_SPACE
+    zone, width, space = heater.ZONE, heater.WIDTH, tech.MET2_WIDE_SPACE
     assert outline.width() == pytest.approx(zone + 8 * width + 6 * space, abs=1e-6)
     assert outline.height() == pytest.approx(zone + 9 * width + 7 * space, abs=1e-6)
     area = outline.width() * outline.height()
@@ -256,7 +256,7 @@ def test_zone_is_clear_and_lined_by_the_strip(heater_layout):
         bare = kdb.Region(line) - strip
         gaps = [gap.bbox().width() for gap in bare.each()]
         print(f"{side}: gaps {gaps} nm")
-        assert gaps == ([um(heater.MET2_WIDE_SPACE)] if side == "south" else []), side
+        assert gaps == ([um(tech.MET2_WIDE_SPACE)] if side == "south" else []), side
 
 
 def test_strip_encircles_the_zone(heater_layout):
@@ -335,7 +335,7 @@ def test_built_heater_is_the_generators(heater_layout):
         pytest.fail(f"{BUILT.relative_to(ROOT)} is missing: run `make gds` first")
     fresh, fresh_top, _ = heater_layout
     built, built_top = read_gds(BUILT)
-    for layer in (tech.MET2, heater.MET2_RESISTOR):
+    for layer in (tech.MET2, tech.MET2_RESISTOR):
         difference = region(fresh, fresh_top, layer) ^ region(built, built_top, layer)
         assert difference.is_empty(), f"{BUILT} differs on {layer.name}: run `make gds`"
 

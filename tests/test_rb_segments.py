@@ -17,7 +17,7 @@ from intratherm.primitives.pnp import pnp_array
 from tests.conftest import ROOT, labels, region
 
 DBU_PER_UM = round(1 / tech.DBU)
-SEGMENT_LAYERS = (resistor.POLY, resistor.POLY_RES, resistor.URPM)
+SEGMENT_LAYERS = (tech.POLY, tech.POLY_RES, tech.URPM)
 
 # Read what `make signoff` left behind, so run the value test after it
 RB_RUNS = ROOT / "build/signoff/frontend/spec/rb"
@@ -52,7 +52,7 @@ def rb_layout(tmp_path_factory):
 
 
 def bodies(layout: kdb.Layout, top: kdb.Cell) -> list[kdb.Box]:
-    return [body.bbox() for body in region(layout, top, resistor.POLY_RES).each()]
+    return [body.bbox() for body in region(layout, top, tech.POLY_RES).each()]
 
 
 def segment_shapes(layout: kdb.Layout, top: kdb.Cell) -> kdb.Region:
@@ -145,7 +145,7 @@ def test_the_array_fits_the_opening_with_its_spacings(rb_layout, tmp_path):
 
     assert (segment_shapes(layout, top) & opening).is_empty()
     assert array_psdm.separation_check(region(layout, top, tech.PSDM), 380).is_empty()
-    assert array_tap.separation_check(region(layout, top, resistor.POLY), 480).is_empty()
+    assert array_tap.separation_check(region(layout, top, tech.POLY), 480).is_empty()
     assert (array_psdm & segment_shapes(layout, top)).is_empty()
 
 
@@ -192,8 +192,8 @@ def test_the_kit_generator_draws_the_segment_asked_for():
     library = magic.run("xhigh_po", {"device": resistor.device_name(0.35), "width": "0.35",
                                      "length": "2.000"})
     markers = [polygon.bounding_box() for cell in library.cells
-               for polygon in cell.get_polygons(layer=resistor.POLY_RES.layer,
-                                                datatype=resistor.POLY_RES.datatype, depth=0)]
+               for polygon in cell.get_polygons(layer=tech.POLY_RES.layer,
+                                                datatype=tech.POLY_RES.datatype, depth=0)]
     sizes = [(round(x1 - x0, 3), round(y1 - y0, 3)) for (x0, y0), (x1, y1) in markers]
     assert sizes == [(0.35, 2.0)]
 

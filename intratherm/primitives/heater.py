@@ -13,9 +13,6 @@ from ..tech import Layer, is_on_grid, on_grid
 
 DEVICE = "sky130_fd_pr__res_generic_m2"
 
-# Magic extracts metal 2 under this marker as the device (MET2RES in the kit's tech file)
-MET2_RESISTOR = Layer("met2 resistor marker", 69, 13)
-MET2_WIDE_SPACE = 0.28      # m2.3ab: spacing of metal 2 wider than 3 um
 
 
 @dataclass(frozen=True)
@@ -133,7 +130,7 @@ def plan(zone: float = ZONE, width: float = WIDTH, squares: float | None = None)
                          f"ff inside {ROW_OHM[0]} to {ROW_OHM[1]} ohm")
 
     # Fit the rows around the zone
-    pitch = width + MET2_WIDE_SPACE
+    pitch = width + tech.MET2_WIDE_SPACE
     inner = [zone / 2 + k * pitch for k in range(LOOPS + 1)]
     edge = inner[LOOPS - 1] + width
     bottom = inner[LOOPS] + width
@@ -174,7 +171,7 @@ def _positive(name: str, value: object) -> float:
 
 def _least_reach(width: float) -> float:
     """Shortest end row: one square of body past the east jogs, then the pad."""
-    return on_grid(3 * width + MET2_WIDE_SPACE + PAD)
+    return on_grid(3 * width + tech.MET2_WIDE_SPACE + PAD)
 
 
 def _centre_line(inner: list[float], width: float, reach: float) -> list[tuple[float, float]]:
@@ -186,8 +183,8 @@ def _centre_line(inner: list[float], width: float, reach: float) -> list[tuple[f
     # axis, a jog comes within one width of the inner loop's corner, and Magic counts
     # squares short where two corner squares overlap.
     lead = half - on_grid(half)
-    east = lead + width + MET2_WIDE_SPACE
-    west = lead - width - MET2_WIDE_SPACE
+    east = lead + width + tech.MET2_WIDE_SPACE
+    west = lead - width - tech.MET2_WIDE_SPACE
 
     # Rise from H1 to the inner loop
     points = [(reach, -rows[-1]), (lead, -rows[-1]), (lead, -rows[0])]
@@ -240,9 +237,9 @@ def heater(zone: float = ZONE, width: float = WIDTH, squares: float | None = Non
     for index, (a, b) in enumerate(runs):
         _run(cell, tech.MET2, a, b, half, 0 if index == 0 else half, 0 if index == last else half)
 
-    # Mark the body, short of the pads
+    # Mark the body, short of the pads, which Magic then extracts as the device
     for index, (a, b) in enumerate(runs):
-        _run(cell, MET2_RESISTOR, a, b, half, -PAD if index == 0 else half,
+        _run(cell, tech.MET2_RESISTOR, a, b, half, -PAD if index == 0 else half,
              -PAD if index == last else half)
 
     # Label the ports on the pads

@@ -8,7 +8,7 @@ import gdstk
 
 from .. import magic, tech
 from ..geometry import Box, box, cut_array, grow, label, ring, ring_cuts
-from ..tech import Layer, on_grid
+from ..tech import on_grid
 from .pnp import pnp_array
 
 # Widths at which Magic extracts res_xhigh_po as a device, in um
@@ -19,17 +19,11 @@ WIDTH = 0.69
 LENGTH = 10.5
 SEGMENTS = 4
 
-# Resistor layers that tech.py does not name
-POLY = Layer("poly", 66, 20)
-POLY_RES = Layer("poly.res", 66, 13)   # resistor body marker
-URPM = Layer("urpm", 79, 20)           # 2 kohm/sq implant, the outermost layer of a segment
 
 MIN_LENGTH = 0.50           # lmin of the kit's generator
 LENGTH_STEP = 0.01          # keeps both ends of a centred segment on the grid
 OPENING_STEP = 0.01         # keeps the segments' centre lines on the grid
-URPM_SPACE = 0.84           # urpm.2
 PSD_SPACE = 0.38            # psd.2
-POLY_DIFF_SPACE = 0.48      # poly.9: precision resistor to diffusion
 ARRAY_CLEARANCE = 0.5       # default gap from the array's implant to the segments' URPM
 RING_CLEARANCE = 0.5        # from the segments' URPM to the substrate ring's tap
 RING_WIDTH = tech.LICON_W + 2 * tech.TAP_ENC_LICON
@@ -64,10 +58,10 @@ def rb_segments(opening: float | None = None, width: float = WIDTH, length: floa
         raise ValueError(f"opening {opening} um is smaller than the PNP array "
                          f"({array_side:.3f} um) with {geometry.least_array_gap:.3f} um of "
                          f"clearance on each side (psd.2, poly.9): at least {least:.2f} um")
-    corner_room = URPM_SPACE / math.sqrt(2)
+    corner_room = tech.URPM_SPACE / math.sqrt(2)
     if geometry.half_length > opening / 2 - corner_room + 1e-9:
         raise ValueError(f"segments of l = {length} um ({2 * geometry.half_length:.3f} um drawn) "
-                         f"do not fit a side of the {opening} um opening with {URPM_SPACE} um "
+                         f"do not fit a side of the {opening} um opening with {tech.URPM_SPACE} um "
                          "between neighbours at the corners (urpm.2)")
 
     top = gdstk.Cell("rb_segments")
@@ -124,13 +118,13 @@ class _Segment:
         implant = max(_bbox(polygon)[2] for polygon in device.get_polygons(
             layer=tech.PSDM.layer, datatype=tech.PSDM.datatype))
         poly = max(_bbox(polygon)[2] for polygon in device.get_polygons(
-            layer=POLY.layer, datatype=POLY.datatype))
+            layer=tech.POLY.layer, datatype=tech.POLY.datatype))
 
-        # Gap from the array's implant edge to this URPM edge that keeps psd.2 between the
+        # Gap from the array's implant edge to this tech.URPM edge that keeps psd.2 between the
         # implants and poly.9 between the poly and the array's guard-ring tap
         self.least_array_gap = on_grid(max(
             PSD_SPACE - (self.half_width - implant),
-            POLY_DIFF_SPACE - (self.half_width - poly) - tech.SDM_ENC_DIFF, 0))
+            tech.POLY_DIFF_SPACE - (self.half_width - poly) - tech.SDM_ENC_DIFF, 0))
 
 
 def _bbox(polygon: gdstk.Polygon) -> Box:
@@ -198,7 +192,7 @@ def _device(width: float, length: float) -> gdstk.Cell:
     # Hold the body marker to the size asked for, since the kit's generator clamps some
     # sizes with only a message
     markers = [_bbox(polygon) for polygon in device.get_polygons(
-        layer=POLY_RES.layer, datatype=POLY_RES.datatype)]
+        layer=tech.POLY_RES.layer, datatype=tech.POLY_RES.datatype)]
     sizes = [(round(x1 - x0, 3), round(y1 - y0, 3)) for x0, y0, x1, y1 in markers]
     if sizes != [(round(width, 3), round(length, 3))]:
         raise magic.MagicError(f"Magic drew body markers {sizes} for a segment of "

@@ -60,7 +60,7 @@ substrate, and the array has the shared collector strips and closed guard ring o
 | guard ring and collector strips | closed around 9 of 9 units | `make check-ring`, commit fe2c6d3 |
 
 Note that LVS cannot see where E1 sits, because the nine units are alike. The test
-`test_centre_unit_is_on_e1` holds it at the centre.
+`test_centre_unit_is_on_e1_and_the_eight_around_it_on_e8` holds it at the centre.
 
 ## rb_segments
 

@@ -256,7 +256,8 @@ within 2 %. The datasheet gives the layout, the pulse rating and the thermal est
 
 - The `stb` and `loop` benches solve their operating point by source stepping
   (`.option gminsteps=0`), because ngspice's gmin stepping landed on a false solution
-  with Rb's top at 4 V at ff, 125 °C. At tt, −40 °C source stepping fails and ngspice's
+  with Rb's top at 4 V at ff, 125 °C in a scratch run that is not kept. At tt, −40 °C
+  (`make stb`) source stepping fails and ngspice's
   transient fallback finds the point, which the `stb` bench then checks (inputs within
   5 mV, Rb's top at least 0.3 V below VDD).
 - The supply bench reads the unit current with an ideal follower. The trapezoidal rule
@@ -264,8 +265,9 @@ within 2 %. The datasheet gives the layout, the pulse rating and the thermal est
   startup bench, so the follower's transient integrates with Gear. The ripple row reads the
   first transient, which has no follower and keeps the trapezoidal rule, because Gear
   damps a real ringing loop at 100 ns steps.
-- The 1 ms ramp at 125 °C takes 1.5 to 5.5 minutes of ngspice time, because Newton needs
-  about 26 iterations a step while the supply is between 0.1 and 0.3 V. Lower gmin, Gear,
+- The 1 ms ramp at 125 °C takes 1.5 to 5.5 minutes of ngspice time (the startup runs of
+  `make signoff` at ac107cb), because Newton needs about 26 iterations a step while the
+  supply is between 0.1 and 0.3 V (ngspice's `rusage` in a scratch run that is not kept). Lower gmin, Gear,
   KLU and looser tolerances each helped one corner and slowed another, so the bench keeps
   ngspice's defaults.
 
