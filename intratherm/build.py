@@ -10,6 +10,7 @@ import gdstk
 
 from . import magic, tech
 from .primitives.heater import heater
+from .primitives.mirror import pfet_mirror
 from .primitives.pnp import bias_pnp, pnp_array
 from .primitives.resistor import rb_segments
 
@@ -18,6 +19,7 @@ GENERATORS: dict[str, Callable[[], gdstk.Cell]] = {
     "bias_pnp": bias_pnp,
     "rb_segments": rb_segments,
     "heater": heater,
+    "pfet_mirror": pfet_mirror,
 }
 
 

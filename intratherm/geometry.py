@@ -85,3 +85,64 @@ def label(cell: gdstk.Cell, metal: Layer, text: str, x: float, y: float) -> None
     label_layer = tech.LABEL_OF[metal]
     cell.add(gdstk.Label(text, (on_grid(x), on_grid(y)), layer=label_layer.layer,
                          texttype=label_layer.datatype))
+
+
+# Cut, enclosure and upper metal of each step up from a metal
+VIA_STEPS = {
+    tech.LI.name: (tech.MCON, tech.MCON_W, tech.MCON_SPACE, 0.0, tech.MET1_ENC_MCON, tech.MET1),
+    tech.MET1.name: (tech.VIA1, tech.VIA1_W, tech.VIA1_SPACE, tech.MET1_ENC_VIA1,
+                     tech.MET2_ENC_VIA1, tech.MET2),
+    tech.MET2.name: (tech.VIA2, tech.VIA2_W, tech.VIA2_SPACE, tech.MET2_ENC_VIA2,
+                     tech.MET3_ENC_VIA2, tech.MET3),
+}
+METAL_ORDER = [tech.LI, tech.MET1, tech.MET2, tech.MET3]
+
+
+def via(cell: gdstk.Cell, lower: Layer, upper: Layer, region: Box) -> int:
+    """Cuts from `lower` up to `upper` in `region`, with each metal between them covering it.
+
+    The region is grown where it is too small for one cut with its enclosures.
+    """
+    start, stop = METAL_ORDER.index(lower), METAL_ORDER.index(upper)
+    if stop <= start:
+        raise ValueError(f"no via from {lower.name} up to {upper.name}")
+    count = 0
+    for metal in METAL_ORDER[start:stop]:
+        cut_layer, cut, space, lower_enclosure, upper_enclosure, above = VIA_STEPS[metal.name]
+        enclosure = max(lower_enclosure, upper_enclosure)
+        least = cut + 2 * enclosure
+        x0, y0, x1, y1 = region
+        if x1 - x0 < least:
+            x0, x1 = (x0 + x1) / 2 - least / 2, (x0 + x1) / 2 + least / 2
+        if y1 - y0 < least:
+            y0, y1 = (y0 + y1) / 2 - least / 2, (y0 + y1) / 2 + least / 2
+        grown = (on_grid(x0), on_grid(y0), on_grid(x1), on_grid(y1))
+        box(cell, metal, grown)
+        box(cell, above, grown)
+        count += cut_array(cell, cut_layer, grown, cut, space, enclosure)
+    return count
+
+
+def tap(cell: gdstk.Cell, corners: Box, implant: Layer) -> None:
+    """A tap strip contacted up to met1: n+ in an n-well (NSDM) or p+ in the substrate (PSDM).
+
+    The caller draws the n-well around an n+ tap.
+    """
+    box(cell, tech.TAP, corners)
+    box(cell, implant, grow(corners, tech.SDM_ENC_DIFF))
+    cut_array(cell, tech.LICON, corners, tech.LICON_W, tech.LICON_SPACE, tech.TAP_ENC_LICON)
+    box(cell, tech.LI, corners)
+    via(cell, tech.LI, tech.MET1, corners)
+
+
+def transform(corners: Box, origin: tuple[float, float], rotation: int = 0,
+              x_reflection: bool = False) -> Box:
+    """A box moved as gdstk moves a reference: reflected about x, turned by quarter turns, shifted."""
+    points = [(corners[0], corners[1]), (corners[2], corners[3])]
+    if x_reflection:
+        points = [(x, -y) for x, y in points]
+    for _ in range(rotation % 4):
+        points = [(-y, x) for x, y in points]
+    xs = [x + origin[0] for x, _ in points]
+    ys = [y + origin[1] for _, y in points]
+    return (on_grid(min(xs)), on_grid(min(ys)), on_grid(max(xs)), on_grid(max(ys)))

@@ -46,6 +46,8 @@ POLY = Layer("poly", 66, 20)
 POLY_RES = Layer("poly.res", 66, 13)
 URPM = Layer("urpm", 79, 20)
 MET2_RESISTOR = Layer("met2.res", 69, 13)
+NPC = Layer("npc", 95, 20)
+LVTN = Layer("lvtn", 125, 44)
 
 LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, MET3: MET3_LABEL, LI: LI_LABEL}
 
@@ -65,10 +67,17 @@ NWELL_SPACE = 1.27          # nwell.2a
 # Implants (nsd.*, psd.*)
 SDM_ENC_DIFF = 0.125        # nsd.5a / psd.5a: implant enclosure of diff or tap
 SDM_W = 0.38                # nsd.1 / psd.1
+SDM_SPACE = 0.38            # nsd.2 / psd.2
+
+# Poly (poly.*) and low-threshold implant (lvtn.*)
+POLY_W = 0.15               # poly.1a
+POLY_SPACE = 0.21           # poly.2
+LVTN_SPACE = 0.38           # lvtn.2
 
 # Local-interconnect contact (licon.*)
 LICON_W = 0.17              # licon.1: exact licon size
 LICON_SPACE = 0.17          # licon.2
+POLY_LICON_PDIFF_SPACE = 0.235  # licon.9 + psdm.5a: poly licon to p+ diffusion
 DIFF_ENC_LICON = 0.06       # licon.5c: diff enclosure of licon, taken on all sides
 TAP_ENC_LICON = 0.12        # licon.7: tap enclosure of licon, taken on all sides
 
@@ -83,6 +92,7 @@ MCON_SPACE = 0.19           # ct.2
 MET1_W = 0.14               # m1.1
 MET1_SPACE = 0.14           # m1.2
 MET1_ENC_MCON = 0.06        # m1.5: met1 enclosure of mcon on two adjacent edges (all sides here)
+MET1_AREA = 0.083           # m1.6
 MET_WIDE_W = 3.0            # m1.3ab, m2.3ab: metal wider than this keeps a larger spacing
 
 # Via 1 (via.*) and metal 2 (m2.*)

@@ -189,8 +189,8 @@ def test_a_failed_magic_run_raises(tmp_path, script, words):
 
 
 def test_the_kit_generator_draws_the_segment_asked_for():
-    library = magic.run("xhigh_po", {"device": resistor.device_name(0.35), "width": "0.35",
-                                     "length": "2.000"})
+    library = magic.run("device", {"device": resistor.device_name(0.35),
+                                   "parameters": "w 0.35 l 2.000 m 1 nx 1 guard 0"})
     markers = [polygon.bounding_box() for cell in library.cells
                for polygon in cell.get_polygons(layer=tech.POLY_RES.layer,
                                                 datatype=tech.POLY_RES.datatype, depth=0)]

@@ -23,7 +23,6 @@ SEGMENTS = 4
 MIN_LENGTH = 0.50           # lmin of the kit's generator
 LENGTH_STEP = 0.01          # keeps both ends of a centred segment on the grid
 OPENING_STEP = 0.01         # keeps the segments' centre lines on the grid
-PSD_SPACE = 0.38            # psd.2
 ARRAY_CLEARANCE = 0.5       # default gap from the array's implant to the segments' URPM
 RING_CLEARANCE = 0.5        # from the segments' URPM to the substrate ring's tap
 RING_WIDTH = tech.LICON_W + 2 * tech.TAP_ENC_LICON
@@ -123,7 +122,7 @@ class _Segment:
         # Gap from the array's implant edge to this tech.URPM edge that keeps psd.2 between the
         # implants and poly.9 between the poly and the array's guard-ring tap
         self.least_array_gap = on_grid(max(
-            PSD_SPACE - (self.half_width - implant),
+            tech.SDM_SPACE - (self.half_width - implant),
             tech.POLY_DIFF_SPACE - (self.half_width - poly) - tech.SDM_ENC_DIFF, 0))
 
 
@@ -180,8 +179,8 @@ def _array_side() -> float:
 
 def _device(width: float, length: float) -> gdstk.Cell:
     """The segment that Magic draws, named after its size."""
-    library = magic.run("xhigh_po", {"device": device_name(width), "width": f"{width:.2f}",
-                                     "length": f"{length:.3f}"})
+    library = magic.run("device", {"device": device_name(width),
+                                   "parameters": f"w {width:.2f} l {length:.3f} m 1 nx 1 guard 0"})
     drawn = [cell for cell in library.cells if cell.name.startswith(device_name(width))]
     if len(drawn) != 1:
         raise magic.MagicError(f"Magic wrote {[cell.name for cell in library.cells]}, "
