@@ -13,6 +13,7 @@ from .primitives.heater import heater
 from .primitives.mirror import pfet_mirror
 from .primitives.pnp import bias_pnp, pnp_array
 from .primitives.resistor import rb_segments
+from .primitives.switch import dem_switch
 
 GENERATORS: dict[str, Callable[[], gdstk.Cell]] = {
     "pnp_array": pnp_array,
@@ -20,6 +21,7 @@ GENERATORS: dict[str, Callable[[], gdstk.Cell]] = {
     "rb_segments": rb_segments,
     "heater": heater,
     "pfet_mirror": pfet_mirror,
+    "dem_switch": dem_switch,
 }
 
 

@@ -59,6 +59,7 @@ DIFFTAP_SPACE = 0.27        # difftap.3: least diff-to-diff and tap-to-tap spaci
 NWELL_ENC_PDIFF = 0.18      # difftap.8: nwell enclosure of p+ diffusion
 NWELL_ENC_NTAP = 0.18       # difftap.10: nwell enclosure of n+ tap
 PTAP_SPACE_NWELL = 0.13     # difftap.11: p+ tap spacing to nwell
+NWELL_SPACE_NDIFF = 0.34    # difftap.9: n+ diffusion to nwell
 
 # N-well (nwell.*)
 NWELL_W = 0.84              # nwell.1
@@ -73,6 +74,7 @@ SDM_SPACE = 0.38            # nsd.2 / psd.2
 POLY_W = 0.15               # poly.1a
 POLY_SPACE = 0.21           # poly.2
 LVTN_SPACE = 0.38           # lvtn.2
+NPC_SPACE = 0.27            # npc.2
 
 # Local-interconnect contact (licon.*)
 LICON_W = 0.17              # licon.1: exact licon size

@@ -56,7 +56,10 @@ class Mosfet:
 
 @dataclass(frozen=True)
 class Placed:
-    """A device placed in a cell, with its pads where they landed."""
+    """A device placed in a cell, with its pads where they landed.
+
+    The pads keep the device's own order, which a turn can reverse.
+    """
 
     device: Mosfet
     origin: tuple[float, float]
