@@ -9,6 +9,7 @@ from typing import Callable
 import gdstk
 
 from . import magic, tech
+from .primitives.amplifier import bias_amp
 from .primitives.heater import heater
 from .primitives.mirror import pfet_mirror
 from .primitives.pnp import bias_pnp, pnp_array
@@ -22,6 +23,7 @@ GENERATORS: dict[str, Callable[[], gdstk.Cell]] = {
     "heater": heater,
     "pfet_mirror": pfet_mirror,
     "dem_switch": dem_switch,
+    "bias_amp": bias_amp,
 }
 
 

@@ -8,8 +8,9 @@ from ..geometry import Box, box, label, tap
 from ..tech import on_grid
 from .mosfet import Mosfet, mosfet, place
 
-# Sources west to east between the row-end dummies
-ORDER = ("BIAS", "U0", "U2", "LA", "U4", "R1", "R2", "U5", "LB", "U3", "U1", "SENSE")
+# Sources west to east between the row-end dummies. The six units lie together in the
+# middle, so that their drains fan out to the switch row without crossing another line.
+ORDER = ("BIAS", "LA", "R1", "U0", "U2", "U4", "U5", "U3", "U1", "R2", "LB", "SENSE")
 
 # Sources that must lie mirror-symmetric about the row's centre, pair by pair
 PAIRS = (("U0", "U1"), ("U2", "U3"), ("U4", "U5"), ("R1", "R2"), ("LA", "LB"),
@@ -76,18 +77,19 @@ def pfet_mirror(width: float = WIDTH, length: float = LENGTH,
     # Run drains north to the upper edge
     edge = on_grid(wells[3] + DRAIN_RISE)
     for name, unit in sources.items():
+        if name in REFERENCE:
+            continue
         strip = unit.terminals[1]
         box(top, tech.MET1, (strip[0], strip[1], strip[2], edge))
-        if name not in REFERENCE:
-            label(top, tech.MET1, name, (strip[0] + strip[2]) / 2, edge - 0.1)
+        label(top, tech.MET1, name, (strip[0] + strip[2]) / 2, edge - 0.1)
 
-    # Join the reference drains to the gate line
+    # Join the reference drains to the gate line, and bring the westmost out as PG
     for name in REFERENCE:
         _join(top, sources[name].gates[0], sources[name].terminals[1])
-    left, right = (sources[name].terminals[1] for name in sorted(REFERENCE, key=order.index))
-    bridge = (left[0], edge - RAIL_HEIGHT, right[2], edge)
-    box(top, tech.MET1, bridge)
-    label(top, tech.MET1, "PG", (bridge[0] + bridge[2]) / 2, edge - 0.1)
+    west = min(REFERENCE, key=order.index)
+    strip = sources[west].terminals[1]
+    box(top, tech.MET1, (strip[0], strip[1], strip[2], edge))
+    label(top, tech.MET1, "PG", (strip[0] + strip[2]) / 2, edge - 0.1)
 
     # Tie each dummy's gate and drain to its source
     for dummy in (placed[0], placed[-1]):
