@@ -68,7 +68,9 @@ Review of the plan
      - A start-up injector and a tail floor in the op-amp, and no ``.nodeset`` or ``.ic``
        in any bench.
      - Rows ``unit_current``, ``startup_fast_ramp`` and ``startup_slow_ramp``, and the
-       planted fault ``start_up_removed``, caught by the fast-ramp row.
+       planted fault ``start_up_removed``, caught by the fast-ramp row. The start-up
+       devices and the tail floor are drawn in ``bias_amp``, whose LVS matches them
+       (``signoff run signoff/frontend.toml``, lvs item bias_amp, commit 8c16f51).
    * - DR-6
      - A mis-sized PNP other than W0p68L0p68 has no model, and the skipped rotation alone
        stays under the spread limit with ideal sources.

@@ -89,7 +89,8 @@ def centroid_defects(layout, top, intended):
     centres = {}
     for name, channel in zip(order, gates(layout, top)[1:-1]):
         centres[name] = channel.center().x
-    middle = sum(centres.values()) / len(centres)
+    paired = [name for pair in mirror.PAIRS for name in pair if name in centres]
+    middle = sum(centres[name] for name in paired) / len(paired)
     for a, b in mirror.PAIRS:
         if a in centres and b in centres and abs((centres[a] + centres[b]) / 2 - middle) > 1:
             defects.append(f"{a} and {b} centre at {(centres[a] + centres[b]) / 2} nm, row at {middle}")

@@ -8,13 +8,13 @@ from ..geometry import Box, box, label, tap
 from ..tech import on_grid
 from .mosfet import Mosfet, mosfet, place
 
-# Sources west to east between the row-end dummies. The six units lie together in the
-# middle, so that their drains fan out to the switch row without crossing another line.
-ORDER = ("BIAS", "LA", "R1", "U0", "U2", "U4", "U5", "U3", "U1", "R2", "LB", "SENSE")
+# Sources west to east between the row-end dummies. The six units lie together, so that
+# their drains fan out to the switch row without crossing another line, and the copies
+# and PG sit at the west end, nearest the op-amp.
+ORDER = ("SENSE", "BIAS", "LA", "R1", "U0", "U2", "U4", "U5", "U3", "U1", "R2", "LB")
 
-# Sources that must lie mirror-symmetric about the row's centre, pair by pair
-PAIRS = (("U0", "U1"), ("U2", "U3"), ("U4", "U5"), ("R1", "R2"), ("LA", "LB"),
-         ("BIAS", "SENSE"))
+# Sources that must lie mirror-symmetric about one centre, pair by pair
+PAIRS = (("U0", "U1"), ("U2", "U3"), ("U4", "U5"), ("R1", "R2"), ("LA", "LB"))
 REFERENCE = ("R1", "R2")
 
 WIDTH = 1.0
@@ -130,8 +130,7 @@ def _union(extents: list[Box]) -> Box:
 def _check_order(order: object) -> None:
     if not isinstance(order, (tuple, list)) or sorted(order) != sorted(ORDER):
         raise ValueError(f"order must place each of {', '.join(ORDER)} once, got {order!r}")
-    centre = (len(order) - 1) / 2
-    for a, b in PAIRS:
-        if order.index(a) + order.index(b) != 2 * centre:
-            raise ValueError(f"{a} and {b} do not lie mirror-symmetric about the row's centre "
-                             f"in {order}, so the order is not common-centroid")
+    sums = {a: order.index(a) + order.index(b) for a, b in PAIRS}
+    if len(set(sums.values())) != 1:
+        raise ValueError(f"the pairs {PAIRS} do not share one centre in {order}, so the order "
+                         "is not common-centroid")

@@ -40,7 +40,7 @@ and `signoff run` compares the copy with the lock.
 
 | target | what it does |
 |---|---|
-| `make` | builds the views (GDS of every drawn cell, with Magic for the Rb segments) into `build/gds` |
+| `make` | builds the views (GDS of every drawn cell, with Magic drawing each kit device) into `build/gds` |
 | `make signoff` | builds the views, then signs off both configurations at once |
 | `make test` | runs the pytest suite, one line per test |
 | `make check-ring` | runs the closed guard-ring check on both PNP arrays |
@@ -61,7 +61,10 @@ The characterisation targets run on the schematic and feed the sizing study.
 | `bias_pnp` | schematic, layout | nine W0p68L0p68 PNPs at 1 : 8 in a 3 x 3 with a closed guard ring, clean in DRC, LVS and extraction |
 | `rb_segments` | schematic, layout | four res_xhigh_po_0p69 segments around the PNP array's opening, drawn by Magic's own generator, clean in DRC, LVS and extraction |
 | `heater` | schematic, layout | an 11.1 µm metal-2 strip in four loops around the heated zone, clean in DRC, LVS and extraction |
-| `pfet_mirror`, `dem_switch`, `bias_amp`, `mim_array` | schematic | sized in the sizing study, layouts to come |
+| `pfet_mirror` | schematic, layout | fourteen pfet_01v8_lvt sources from Magic's generator in one common-centroid row with dummies at both ends, clean in DRC, LVS and extraction |
+| `dem_switch` | schematic, layout | a steering pair and local inverter as a tile that abuts in a row of six, clean in DRC, LVS and extraction |
+| `bias_amp` | schematic, layout | the bias loop's op-amp with a cross-coupled input quad, start-up and lead-zero resistor, clean in DRC, LVS and extraction |
+| `mim_array` | schematic | sized in the sizing study, layout to come |
 | `frontend` | schematic | the whole front end, every binding row but area and heater resistance met on the schematic |
 
 ## Benches
@@ -87,6 +90,7 @@ fault that is not built yet stands in `signoff/pending`.
 |---|---|
 | `intratherm/` | the library: layers and rule values, the drawing vocabulary, one generator per cell, the closed guard-ring check, the bench post-processing and the view build |
 | `cells/` | one SPICE subcircuit per cell |
+| `magic/` | the Tcl script with which Magic draws each kit device in batch |
 | `benches/` | the ngspice decks that `signoff` runs |
 | `signoff/` | the two sign-off configurations, the copied locked limits and the pending list |
 | `tests/` | the pytest suite, with `cases/` for the inputs we write and `faults/` for the planted-fault patches |

@@ -89,6 +89,98 @@ tt only, because the sheet resistance alone moves Rb by −15 % at ff and +15 % 
 segment at half length at ss lies inside that spread. The planted fault
 `rb_segment_half_length` fails the row.
 
+## pfet_mirror
+
+The mirror is one row of pfet_01v8_lvt sources, W = 1 µm and L = 8 µm each, drawn by
+Magic's own generator and turned so that each channel runs north to south. Every gate lies
+on one poly strip, the gate line PG. Sources run south to a VDD rail over the n-well's tap,
+and drains run north to the cell's upper edge, where each is labelled. A dummy with every
+terminal on VDD ends the row at each side, on its own piece of poly.
+
+The row reads SENSE, BIAS, LA, R1, U0, U2, U4, U5, U3, U1, R2, LB from west to east. Each
+pair (U0 and U1, U2 and U3, U4 and U5, the reference R1 and R2, and the legs LA and LB)
+lies mirror-symmetric about one centre, so a linear gradient moves every pair's mean
+alike. The six units sit together so that their drains reach the switch row without
+crossing another line, and the two copies sit at the west end, nearest the op-amp. The
+reference pair is diode-connected through its own gate contacts, and only R1's drain is
+brought out as PG.
+
+| port | layer | net |
+|---|---|---|
+| PG | met1, upper edge | gate line and reference drains |
+| U0 … U5 | met1, upper edge | DEM unit currents |
+| LA, LB | met1, upper edge | bias legs to E1 and RT |
+| BIAS, SENSE | met1, upper edge | op-amp tail bias and start-up sense copies |
+| VDD | met1 rail, lower edge | sources, n-well, dummies |
+
+| figure | value | run |
+|---|---|---|
+| devices extracted | 14 pfet_01v8_lvt, W = 1 µm, L = 8 µm, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item pfet_mirror, commit 8c16f51 |
+| pitch | 1.64 µm, set by licon.9 + psdm.5a (0.235 µm) from a gate contact to the next diffusion; 1.825 µm to each dummy | `tests/test_pfet_mirror.py`, commit 8c16f51 |
+| area | 256.67 µm² (23.5 x 10.9 µm) | same sign-off run, figure pfet_mirror.area_um2 |
+| wiring capacitance, all nets | 48.4 fF, of which 14.6 fF is PG to VDD | same run, figure pfet_mirror.wiring_fF, and `signoff extract` of the cell |
+| DRC, LVS, extraction | clean | same sign-off run |
+
+## dem_switch
+
+One tile steers one mirror unit. A pfet_01v8_lvt pair, W = 2 µm and L = 0.35 µm, sends
+U to EA when D is high and to EB when D is low, and a local inverter of pfet_01v8 and
+nfet_01v8, 0.42/0.15 µm, makes the pair's second gate from D. All four devices come from
+Magic's generator. The front end places six tiles side by side at the tile's width, so
+that their rails and buses join.
+
+From north to south the tile holds the U pin, the EA and EB buses, the steering pair, the
+inverter's pfet, the VDD rail over the n-well's tap, the VSS rail over a substrate tap, the
+inverter's nfet and the D pin. Every vertical link that passes a rail or bus goes under it
+in li1, so the tile uses no metal above met1.
+
+| port | layer | net |
+|---|---|---|
+| U | met1, north edge | unit current from the mirror |
+| EA, EB | met1 buses, west to east edge | emitters of Q_A and Q_B |
+| VDD, VSS | met1 rails, west to east edge | supplies, n-well and substrate |
+| D | met1, south edge | DEM control, high steers U to EA |
+
+| figure | value | run |
+|---|---|---|
+| devices extracted | 4, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item dem_switch, commit 8c16f51 |
+| tile | 2.49 x 6.90 µm, so six tiles take 14.94 µm | `tests/test_dem_switch.py`, commit 8c16f51 |
+| area | 17.18 µm² | same sign-off run, figure dem_switch.area_um2 |
+| wiring capacitance, all nets | 5.56 fF | same run, figure dem_switch.wiring_fF |
+| DRC, LVS, extraction | clean, and clean as a scratch row of six in DRC and LVS | same sign-off run; the row was checked once with a scratch configuration that is not kept |
+
+## bias_amp
+
+The op-amp and its start-up occupy two columns. The west column is one n-well with every
+pfet. The tail source XPB and XMT is one eight-finger device with both halves on a common
+centroid. Below it the input pair XM1 and XM2 is a cross-coupled quad, four fingers of
+4/2 µm a side in two rows that read A A B B and B B A A, with a dummy on TAIL at each row
+end. The tail floor's five 1/20 µm pfets lie in series at the bottom. The east column holds
+the nfets on the substrate (the start-up pull-down and hold capacitor, the tail mirror,
+the loads side by side, the second stage) and the lead-zero resistor XRZ as six
+res_high_po_0p35 segments of 12 µm in series. Every device comes from Magic's generator,
+and the wiring uses li1 and met1 only.
+
+| port | layer | net |
+|---|---|---|
+| INA, INB | met1, west edge | inputs, E1 and RT in the front end |
+| PG, CC, BIAS, SENSE | met1, east edge | gate line, compensation capacitor, tail bias, start-up sense |
+| VDD | met1 rail, upper edge | n-well and pfet sources |
+| VSS | met1 rail, lower edge, and a line down the east side | substrate and nfet sources |
+
+| figure | value | run |
+|---|---|---|
+| devices extracted | 18 after the four shorted dummies are dropped, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item bias_amp, commit 8c16f51 |
+| XRZ | six segments of l = 12 µm, 72.0 µm in all | `signoff extract` of the cell, commit 8c16f51 |
+| input pair centroids | both on the quad's centre; drawn with the rows swapped, 2.29 µm apart | `tests/test_bias_amp.py`, commit 8c16f51 |
+| area | 1195.4 µm² (40.35 x 29.63 µm) | same sign-off run, figure bias_amp.area_um2 |
+| wiring capacitance, all nets | 174.7 fF | same run, figure bias_amp.wiring_fF |
+| DRC, LVS, extraction | clean | same sign-off run |
+
+Note that the pair's wiring is not symmetric. INA runs on met1 and INB on li1 across the
+channel between the rows, and GO and N1 take different routes to the loads. The
+capacitance of each net has not been compared.
+
 ## heater
 
 The heater is one metal-2 strip, 11.1 µm wide, drawn as sky130_fd_pr__res_generic_m2 with
