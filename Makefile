@@ -5,7 +5,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := frontend sram
 RUNS    ?= 300
 
-.PHONY: all gds signoff test check-ring bench mc mirror-mc loop stb gradient clean
+.PHONY: all gds signoff test check-ring floorplan bench mc mirror-mc loop stb gradient opamp-dc clean
 all: gds
 
 $(VENV)/installed: pyproject.toml
@@ -37,6 +37,9 @@ signoff: gds
 	  tail -n 1 build/signoff/$$c.out > build/signoff/$$c.verdict; \
 	  [ "$$(cat build/signoff/$$c.rc)" = 0 ] || status=1; done; exit $$status
 
+floorplan: gds
+	$(PYTHON) -m intratherm.render build/gds/frontend.gds doc/floorplan.png --width 1200
+
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -v
 
@@ -58,6 +61,11 @@ stb: $(VENV)/installed
 
 gradient: $(VENV)/installed
 	signoff sim signoff/frontend.toml gradient --schematic
+
+# Each half keeps its own folder, since signoff sim empties the one it writes
+opamp-dc: $(VENV)/installed
+	signoff sim signoff/frontend.toml opamp_dc --schematic --corner ss,tt --at vdd=1.62 --at temp=-40 --out build/signoff/frontend.sim.opamp_dc.cold
+	signoff sim signoff/frontend.toml opamp_dc --schematic --corner ff,tt --at vdd=1.98 --at temp=125 --out build/signoff/frontend.sim.opamp_dc.hot
 
 clean:
 	rm -rf build

@@ -111,7 +111,11 @@ Review of the plan
        supply and temperature.
      - ``make loop`` (inputs and tail headroom, sizing study). LVS of ``rb_segments``
        extracts four res_xhigh_po_0p69 devices, and ``tests/test_rb_segments.py`` holds
-       the drawn width to the extractable ones (commit fe2c6d3).
+       the drawn width to the extractable ones (commit fe2c6d3). ``make opamp-dc``
+       sweeps the inputs over 0.45 to 0.86 V at ss and tt, 1.62 V, −40 °C and at ff and
+       tt, 1.98 V, 125 °C: the tail keeps at least 83.7 mV and the input pair at least
+       87.8 mV above saturation, the offset is −0.19 to −2.21 mV and the gain 44.0 to
+       48.7 dB (commit @CI@, datasheet).
 
 Second review of the plan
 -------------------------
@@ -250,6 +254,49 @@ Two more weaknesses were found while these were fixed, and both are covered now.
      - Row ``bias_ripple`` (at most 1 mV peak to peak on the gate line, 50 to 60 µs
        after power-up).
      - Fault ``compensation_open_at_top``, caught by the bias-ripple row.
+
+Found while drawing the layouts
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 29 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - LY-1
+     - The op-amp's tail is biased from the gate line through the mirror's BIAS copy, so
+       the op-amp closes a positive loop of its own (gate line, BIAS copy, tail, first
+       stage, gate line). Its gain is 0.72 to 0.78 at −40 °C and 1.05 at ff, 1.98 V,
+       125 °C at the front end's own common mode, and 1.70 at 0.45 V. Where it passes 1
+       the op-amp's gain to the gate line changes sign, and with its inputs held the
+       op-amp and mirror have a second solution near PG = 0.25 V.
+     - moderate
+     - Not fixed. The main bias loop (about 70 at tt, 27 °C) outweighs it, and the
+       stability rows judge the whole loop, extracted, at every corner. A tail bias that
+       does not follow the gate line, or a first stage with better rejection of its own
+       tail current, would remove it.
+     - ``make opamp-dc`` prints ``bias_loop_<cm>`` at each common mode; rows
+       ``phase_margin``, ``gain_margin`` and ``bias_ripple`` on the extracted front end.
+   * - LY-2
+     - Once every block was extracted, a planted fault that patched only a schematic no
+       longer reached its row, because the benches simulate the layout and only LVS saw
+       the patch.
+     - moderate
+     - Each fault now patches the schematic and the layout generator alike, so the
+       faulted design is LVS-clean and the row judges it.
+     - The faults check of ``signoff run signoff/frontend.toml``, six faults.
+   * - LY-3
+     - Under the heater's band metal 2 is the heater, so a crossing on metal 3, as the
+       plan has it, would need a via through the heater.
+     - minor
+     - Crossings under the band are taken in li1. Every change to metal 2 or above is
+       made inside the heated zone's south strip, between the Rb ring and the heater.
+     - ``test_only_the_heater_has_metal_2_outside_the_zone`` and
+       ``test_no_via_reaches_metal_2_under_the_band`` in ``tests/test_frontend.py``.
 
 Listed misses
 -------------

@@ -9,8 +9,10 @@ from typing import Callable
 import gdstk
 
 from . import magic, tech
+from .frontend import frontend
 from .primitives.amplifier import bias_amp
 from .primitives.heater import heater
+from .primitives.mim import mim_array
 from .primitives.mirror import pfet_mirror
 from .primitives.pnp import bias_pnp, pnp_array
 from .primitives.resistor import rb_segments
@@ -24,6 +26,8 @@ GENERATORS: dict[str, Callable[[], gdstk.Cell]] = {
     "pfet_mirror": pfet_mirror,
     "dem_switch": dem_switch,
     "bias_amp": bias_amp,
+    "mim_array": mim_array,
+    "frontend": frontend,
 }
 
 

@@ -94,8 +94,10 @@ VIA_STEPS = {
                      tech.MET2_ENC_VIA1, tech.MET2),
     tech.MET2.name: (tech.VIA2, tech.VIA2_W, tech.VIA2_SPACE, tech.MET2_ENC_VIA2,
                      tech.MET3_ENC_VIA2, tech.MET3),
+    tech.MET3.name: (tech.VIA3, tech.VIA3_W, tech.VIA3_SPACE, tech.MET3_ENC_VIA3,
+                     tech.MET4_ENC_VIA3, tech.MET4),
 }
-METAL_ORDER = [tech.LI, tech.MET1, tech.MET2, tech.MET3]
+METAL_ORDER = [tech.LI, tech.MET1, tech.MET2, tech.MET3, tech.MET4]
 
 
 def via(cell: gdstk.Cell, lower: Layer, upper: Layer, region: Box) -> int:
@@ -110,13 +112,16 @@ def via(cell: gdstk.Cell, lower: Layer, upper: Layer, region: Box) -> int:
     for metal in METAL_ORDER[start:stop]:
         cut_layer, cut, space, lower_enclosure, upper_enclosure, above = VIA_STEPS[metal.name]
         enclosure = max(lower_enclosure, upper_enclosure)
-        least = cut + 2 * enclosure
-        x0, y0, x1, y1 = region
+        least = max(cut + 2 * enclosure, math.sqrt(tech.METAL_AREA[metal.name]),
+                    math.sqrt(tech.METAL_AREA[above.name]))
+        x0, y0, x1, y1 = (on_grid(value) for value in region)
         if x1 - x0 < least:
-            x0, x1 = (x0 + x1) / 2 - least / 2, (x0 + x1) / 2 + least / 2
+            x0 = on_grid((x0 + x1) / 2 - least / 2)
+            x1 = on_grid(x0 + least)
         if y1 - y0 < least:
-            y0, y1 = (y0 + y1) / 2 - least / 2, (y0 + y1) / 2 + least / 2
-        grown = (on_grid(x0), on_grid(y0), on_grid(x1), on_grid(y1))
+            y0 = on_grid((y0 + y1) / 2 - least / 2)
+            y1 = on_grid(y0 + least)
+        grown = (x0, y0, x1, y1)
         box(cell, metal, grown)
         box(cell, above, grown)
         count += cut_array(cell, cut_layer, grown, cut, space, enclosure)

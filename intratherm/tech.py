@@ -48,8 +48,13 @@ URPM = Layer("urpm", 79, 20)
 MET2_RESISTOR = Layer("met2.res", 69, 13)
 NPC = Layer("npc", 95, 20)
 LVTN = Layer("lvtn", 125, 44)
+VIA3 = Layer("via3", 70, 44)
+MET4 = Layer("met4", 71, 20)
+MET4_LABEL = Layer("met4.label", 71, 5)
+CAPM = Layer("capm", 89, 44)
 
-LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, MET3: MET3_LABEL, LI: LI_LABEL}
+LABEL_OF = {MET1: MET1_LABEL, MET2: MET2_LABEL, MET3: MET3_LABEL, LI: LI_LABEL,
+            MET4: MET4_LABEL}
 
 # Rule values in um, named after the SKY130 Periphery Rules
 
@@ -94,8 +99,10 @@ MCON_SPACE = 0.19           # ct.2
 MET1_W = 0.14               # m1.1
 MET1_SPACE = 0.14           # m1.2
 MET1_ENC_MCON = 0.06        # m1.5: met1 enclosure of mcon on two adjacent edges (all sides here)
-MET1_AREA = 0.083           # m1.6
 MET_WIDE_W = 3.0            # m1.3ab, m2.3ab: metal wider than this keeps a larger spacing
+
+# Least area of each metal (li.6, m1.6, m2.6, m3.6, m4.4a)
+METAL_AREA = {"li1": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
 
 # Via 1 (via.*) and metal 2 (m2.*)
 VIA1_W = 0.15               # via.1a
@@ -113,6 +120,17 @@ MET3_ENC_VIA2 = 0.065       # m3.4: met3 enclosure of via2
 MET3_W = 0.30               # m3.1
 MET3_SPACE = 0.30           # m3.2
 MET2_WIDE_SPACE = 0.28      # m2.3ab: spacing of metal 2 wider than 3 um
+
+# Via 3 (via3.*), metal 4 (m4.*) and MIM capacitor (capm.*)
+VIA3_W = 0.20               # via3.1
+VIA3_SPACE = 0.20           # via3.2
+MET3_ENC_VIA3 = 0.09        # via3.4: met3 enclosure of via3 on two adjacent edges (all sides here)
+MET4_ENC_VIA3 = 0.065       # m4.3: met4 enclosure of via3
+MET4_W = 0.30               # m4.1
+MET4_SPACE = 0.30           # m4.2
+MET4_WIDE_SPACE = 0.40      # m4.5ab: spacing of metal 4 wider than 3 um
+CAPM_SPACE = 0.84           # capm.2a
+MET3_ENC_CAPM = 0.14        # capm.3
 
 # Precision poly resistors (urpm.*, poly.9)
 URPM_SPACE = 0.84           # urpm.2

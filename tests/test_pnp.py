@@ -14,12 +14,13 @@ from tests.conftest import ROOT, labels, region
 
 DBU_PER_UM = round(1 / tech.DBU)
 
-# Conductors from diffusion up to met3, and the pairs that touch through a cut
+# Conductors from diffusion up to met4, and the pairs that touch through a cut
 CONDUCTORS = (tech.DIFF, tech.TAP, tech.LICON, tech.LI, tech.MCON, tech.MET1, tech.VIA1,
-              tech.MET2, tech.VIA2, tech.MET3)
+              tech.MET2, tech.VIA2, tech.MET3, tech.VIA3, tech.MET4)
 CONTACTS = ((tech.DIFF, tech.LICON), (tech.TAP, tech.LICON), (tech.LICON, tech.LI),
             (tech.LI, tech.MCON), (tech.MCON, tech.MET1), (tech.MET1, tech.VIA1),
-            (tech.VIA1, tech.MET2), (tech.MET2, tech.VIA2), (tech.VIA2, tech.MET3))
+            (tech.VIA1, tech.MET2), (tech.MET2, tech.VIA2), (tech.VIA2, tech.MET3),
+            (tech.MET3, tech.VIA3), (tech.VIA3, tech.MET4))
 
 
 def emitters(layout, top):

@@ -44,12 +44,14 @@ and `signoff run` compares the copy with the lock.
 | `make signoff` | builds the views, then signs off both configurations at once |
 | `make test` | runs the pytest suite, one line per test |
 | `make check-ring` | runs the closed guard-ring check on both PNP arrays |
+| `make floorplan` | draws the front end's top cell into `doc/floorplan.png` with KLayout |
 | `make bench` | times the layout build |
 | `make mc RUNS=300` | the dem bench on 300 mismatch samples (the specification keeps 40) |
 | `make mirror-mc` | the unit sources' mismatch on 40 samples |
 | `make loop` | the bias loop's operating point at every corner, supply and temperature |
 | `make stb` | the bias loop's gain and margins at every corner and temperature |
 | `make gradient` | the unit current's shift when the mirror's outputs run 2 K hotter than its reference |
+| `make opamp-dc` | the op-amp's offset, gain and headroom over its input common mode at 1.62 V, −40 °C and 1.98 V, 125 °C |
 
 The characterisation targets run on the schematic and feed the sizing study.
 
@@ -64,8 +66,8 @@ The characterisation targets run on the schematic and feed the sizing study.
 | `pfet_mirror` | schematic, layout | fourteen pfet_01v8_lvt sources from Magic's generator in one common-centroid row with dummies at both ends, clean in DRC, LVS and extraction |
 | `dem_switch` | schematic, layout | a steering pair and local inverter as a tile that abuts in a row of six, clean in DRC, LVS and extraction |
 | `bias_amp` | schematic, layout | the bias loop's op-amp with a cross-coupled input quad, start-up and lead-zero resistor, clean in DRC, LVS and extraction |
-| `mim_array` | schematic | sized in the sizing study, layout to come |
-| `frontend` | schematic | the whole front end, every binding row but area and heater resistance met on the schematic |
+| `mim_array` | schematic, layout | eight cap_mim_m3_1 units of 10 x 10 µm in a 2 x 4 inside a ring of sixteen dummies, on metal 3 and 4 only, clean in DRC, LVS and extraction |
+| `frontend` | schematic, layout | the whole front end inside the heater's outline, the circuits under the heater's band on li1 and met1, clean in DRC, LVS and extraction |
 
 ## Benches
 
@@ -78,6 +80,7 @@ The characterisation targets run on the schematic and feed the sizing study.
 | `sweep` | `dvbe_nonlin_pct`, and VBE and ΔVBE at −40, 27 and 125 °C |
 | `heater` | `r_ohm`, the heater's resistance at 10 mA |
 | `rb` | `rb_kohm`, Rb at the unit current |
+| `opamp_dc` | the op-amp's input offset, DC gain and tail and pair headroom at five input common modes from 0.45 to 0.86 V |
 | `mirror`, `loop`, `gradient` | characterisation only |
 
 The `stb` and `sweep` figures are computed from the run's own files by

@@ -177,9 +177,126 @@ and the wiring uses li1 and met1 only.
 | wiring capacitance, all nets | 174.7 fF | same run, figure bias_amp.wiring_fF |
 | DRC, LVS, extraction | clean | same sign-off run |
 
+### Op-amp at its inputs' extremes
+
+The op-amp's input stage was swept over an input common mode of 0.45 to 0.86 V at the two
+ends of its range, with the mirror held at the front end's operating current
+(`make opamp-dc`, on the schematic, commit @CI@). The offset is the differential input at
+which the second stage sinks exactly the mirror's reference, signed E1 − RT. The gain runs
+from INA − INB to PG with the tail bias held at its operating value.
+
+| corner, supply, temperature | offset | DC gain | least tail vds − vdsat | least pair vds − vdsat |
+|---|---|---|---|---|
+| ss, 1.62 V, −40 °C | −0.19 to −0.48 mV | 45.3 to 45.6 dB | 83.7 mV at 0.86 V | 428.6 mV at 0.45 V |
+| tt, 1.62 V, −40 °C | −0.23 to −0.45 mV | 45.8 to 46.2 dB | 138.2 mV at 0.86 V | 373.6 mV at 0.45 V |
+| ff, 1.98 V, 125 °C | −0.79 to −2.21 mV | 44.0 to 48.7 dB | 670.8 mV at 0.86 V | 87.8 mV at 0.45 V |
+| tt, 1.98 V, 125 °C | −0.81 to −1.43 mV | 46.1 to 48.5 dB | 617.2 mV at 0.86 V | 152.8 mV at 0.45 V |
+
+At the front end's own common mode (0.83 V cold, 0.55 V hot) the bench's offset agrees with
+E1 − RT of the running front end within 1 µV, and the gain agrees with gm and gds read from
+ngspice within 0.1 dB at all twenty points. The bench also prints the gain of the op-amp's
+local loop through its tail bias (design review, LY-1).
+
 Note that the pair's wiring is not symmetric. INA runs on met1 and INB on li1 across the
 channel between the rows, and GO and N1 take different routes to the loads. The
 capacitance of each net has not been compared.
+
+## mim_array
+
+The loop's compensation capacitor is eight cap_mim_m3_1 units of 10 x 10 µm in a 2 x 4
+block, inside a ring of sixteen dummies, all drawn by Magic's generator. The 24 bottom
+plates share one metal-3 plate, which is BOT. A metal-4 bus between the two active rows
+joins their top plates and leaves at the west edge as TOP. Each dummy's top plate is
+strapped to its own bottom-plate contact, so LVS drops it. The cell uses metal 3, via 3,
+capm and metal 4 only, because in the front end it lies over the heater's metal 2.
+
+| port | layer | net |
+|---|---|---|
+| TOP | met4, west edge | CC, the compensation node |
+| BOT | met3, west edge | VSS |
+
+| figure | value | run |
+|---|---|---|
+| devices extracted | one capacitor of 800 µm² (eight units merged), matching the schematic | `signoff run signoff/frontend.toml`, lvs item mim_array, commit @CI@ |
+| capacitance at tt, hand value | 1660.8 fF, from 8 x (2.00 fF/µm² x 100 µm² + 0.19 fF/µm x 40 µm) | `tests/test_mim_array.py`, commit @CI@ |
+| capacitance at tt, extracted | 1750.1 fF, of which 101.5 fF is wiring and plate-edge capacitance between TOP and BOT | ngspice AC run at 1 MHz on the extracted cell, scratch deck not kept |
+| area | 3142.4 µm² (71.16 x 44.16 µm) | same sign-off run, figure mim_array.area_um2 |
+| DRC, LVS, extraction | clean | same sign-off run |
+
+## frontend
+
+The top cell places every block inside the heater's outline. The heated zone, the 40.64 µm
+square inside the heater's inner loop, holds the PNP array with the Rb segments around it
+and the bias pair beside them. The circuits lie under the heater's south and west band,
+where the heater owns metal 2, so they are wired in li1 and met1 only. The switch row sits
+just below the zone with its controls rising into it, the mirror below the switch row with
+its drains facing north, and the op-amp to the west, turned upside down so that its loop
+ports face the mirror's copies. The capacitor array is stacked over the band on metal 3
+and 4. Every connection that needs metal 2 or above is made inside the zone's south strip,
+between the Rb ring and the heater, where the emitters, E1, RT, E8, CC and the controls
+change layer.
+
+![Floorplan of the front end](floorplan.png)
+
+The picture is drawn from the GDS by `make floorplan`.
+
+| port | layer | where |
+|---|---|---|
+| VDD, VSS | met1 | lower edge |
+| D0 … D5 | met1 | lower edge, east of the supplies |
+| EA | met2 | on the array's EA strap, inside the zone |
+| EB | met3 | on the array's EB strap, inside the zone |
+| H1, H2 | met2 | the heater's pads at the lower corners |
+
+Note that the emitter ports sit on the array's straps, so the switch row's current does
+not flow between a port and its emitter.
+
+### Area
+
+The area row judges the top cell's outline, which is the heater's.
+
+| part | area | where it lies |
+|---|---|---|
+| heater (outline) | 18 685 µm², 131.12 x 142.50 µm | the whole cell |
+| rb_segments, with pnp_array in its opening | 678 µm² (pnp_array 417 µm²) | zone |
+| bias_pnp | 151 µm² | zone |
+| bias_amp | 1195 µm² | under the band |
+| pfet_mirror | 257 µm² | under the band |
+| six dem_switch tiles | 103 µm² | under the band |
+| mim_array | 3142 µm² | over the band |
+| top cell | 18 685 µm² | |
+| margin to the 20 000 µm² row | 1315 µm² (6.6 %) | |
+
+### Specification after extraction
+
+Every binding row of the specification is judged on the extracted top cell. The worst
+figure over the corners, supplies and temperatures that each row names is given with its
+margin.
+
+| row | limit | worst | at | margin |
+|---|---|---|---|---|
+| supply_current | at most 25 µA | 9.358 µA | ff, 1.8 V, 125 °C | 15.64 µA |
+| unit_current | 0.2 to 0.8 µA | 0.2861 µA (highest 0.6801 µA) | ss, 1.62 V, −40 °C | 0.086 µA |
+| startup_fast_ramp, startup_slow_ramp | at least 0.2 µA | 0.2861 µA | ss, −40 °C | 0.086 µA |
+| phase_margin | at least 60° | 77.8° | ff, 27 °C | 17.8° |
+| gain_margin | at least 10 dB | 19.0 dB | ff_res_high, 125 °C | 9.0 dB |
+| bias_ripple | at most 1 mV | 0.0022 mV | ss_res_low, 1.8 V, −40 °C | 0.998 mV |
+| dvbe_value | 41.69 to 42.53 mV | 42.101 to 42.129 mV | over the corners, 27 °C | 0.40 mV |
+| dvbe_spread | σ/mean at most 5e-4 | 6.48e-5 | tt, 27 °C, 40 mismatch samples | 4.35e-4 |
+| dvbe_linearity | at most 0.3 % | 0.155 % | ff | 0.145 points |
+| heater_resistance | 13.6 to 20.4 Ω | 14.236 Ω (highest 19.476 Ω) | ff (ss), 27 °C | 0.636 Ω |
+| rb_value | 124.2 to 140.8 kΩ | 132.479 kΩ | tt | 8.3 kΩ |
+| area | at most 20 000 µm² | 18 684.6 µm² | outline | 1315.4 µm² |
+
+All figures come from `signoff run signoff/frontend.toml` at commit @CI@, whose verdict is
+SIGNOFF PASS with all six planted faults caught. Note that ngspice drops the temperature
+coefficient of res_xhigh_po, so Rb is flat over temperature in these runs and the
+simulated currents at 125 °C are about 25 % low against silicon (design review, DR-3).
+
+| figure | value | run |
+|---|---|---|
+| DRC, LVS, extraction of the top cell | clean, every port matched | `signoff run signoff/frontend.toml`, commit @CI@ |
+| wiring capacitance, all nets | 1324.9 fF, of which the heater's own is 325.1 fF | same run, figure frontend.wiring_fF |
 
 ## heater
 
