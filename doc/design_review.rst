@@ -115,7 +115,7 @@ Review of the plan
        sweeps the inputs over 0.45 to 0.86 V at ss and tt, 1.62 V, −40 °C and at ff and
        tt, 1.98 V, 125 °C: the tail keeps at least 83.7 mV and the input pair at least
        87.8 mV above saturation, the offset is −0.19 to −2.21 mV and the gain 44.0 to
-       48.7 dB (commit @CI@, datasheet).
+       48.7 dB (commit e91b0e0, datasheet).
 
 Second review of the plan
 -------------------------
@@ -270,8 +270,10 @@ Found while drawing the layouts
    * - LY-1
      - The op-amp's tail is biased from the gate line through the mirror's BIAS copy, so
        the op-amp closes a positive loop of its own (gate line, BIAS copy, tail, first
-       stage, gate line). Its gain is 0.72 to 0.78 at −40 °C and 1.05 at ff, 1.98 V,
-       125 °C at the front end's own common mode, and 1.70 at 0.45 V. Where it passes 1
+       stage, gate line). Its gain is 0.72 to 0.75 at −40 °C, 0.76 to 1.11 at tt, 1.98 V,
+       125 °C and 0.78 to 1.70 at ff, 1.98 V, 125 °C over the input common mode, and
+       1.05 at ff, 125 °C at the front end's own common mode (``make opamp-dc``, commit
+       e91b0e0). Where it passes 1
        the op-amp's gain to the gate line changes sign, and with its inputs held the
        op-amp and mirror have a second solution near PG = 0.25 V.
      - moderate

@@ -115,10 +115,10 @@ brought out as PG.
 
 | figure | value | run |
 |---|---|---|
-| devices extracted | 14 pfet_01v8_lvt, W = 1 µm, L = 8 µm, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item pfet_mirror, commit 8c16f51 |
-| pitch | 1.64 µm, set by licon.9 + psdm.5a (0.235 µm) from a gate contact to the next diffusion; 1.825 µm to each dummy | `tests/test_pfet_mirror.py`, commit 8c16f51 |
+| devices extracted | 14 pfet_01v8_lvt, W = 1 µm, L = 8 µm, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item pfet_mirror, commit e91b0e0 |
+| pitch | 1.64 µm, set by licon.9 + psdm.5a (0.235 µm) from a gate contact to the next diffusion; 1.825 µm to each dummy | `tests/test_pfet_mirror.py`, commit e91b0e0 |
 | area | 256.67 µm² (23.5 x 10.9 µm) | same sign-off run, figure pfet_mirror.area_um2 |
-| wiring capacitance, all nets | 48.4 fF, of which 14.6 fF is PG to VDD | same run, figure pfet_mirror.wiring_fF, and `signoff extract` of the cell |
+| wiring capacitance, all nets | 48.4 fF, of which 14.5 fF is PG to VDD | same run, figure pfet_mirror.wiring_fF, and `signoff extract` of the cell |
 | DRC, LVS, extraction | clean | same sign-off run |
 
 ## dem_switch
@@ -143,8 +143,8 @@ in li1, so the tile uses no metal above met1.
 
 | figure | value | run |
 |---|---|---|
-| devices extracted | 4, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item dem_switch, commit 8c16f51 |
-| tile | 2.49 x 6.90 µm, so six tiles take 14.94 µm | `tests/test_dem_switch.py`, commit 8c16f51 |
+| devices extracted | 4, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item dem_switch, commit e91b0e0 |
+| tile | 2.49 x 6.90 µm, so six tiles take 14.94 µm | `tests/test_dem_switch.py`, commit e91b0e0 |
 | area | 17.18 µm² | same sign-off run, figure dem_switch.area_um2 |
 | wiring capacitance, all nets | 5.56 fF | same run, figure dem_switch.wiring_fF |
 | DRC, LVS, extraction | clean, and clean as a scratch row of six in DRC and LVS | same sign-off run; the row was checked once with a scratch configuration that is not kept |
@@ -170,9 +170,9 @@ and the wiring uses li1 and met1 only.
 
 | figure | value | run |
 |---|---|---|
-| devices extracted | 18 after the four shorted dummies are dropped, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item bias_amp, commit 8c16f51 |
-| XRZ | six segments of l = 12 µm, 72.0 µm in all | `signoff extract` of the cell, commit 8c16f51 |
-| input pair centroids | both on the quad's centre; drawn with the rows swapped, 2.29 µm apart | `tests/test_bias_amp.py`, commit 8c16f51 |
+| devices extracted | 18 after the four shorted dummies are dropped, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item bias_amp, commit e91b0e0 |
+| XRZ | six segments of l = 12 µm, 72.0 µm in all | `signoff extract` of the cell, commit e91b0e0 |
+| input pair centroids | both on the quad's centre; drawn with the rows swapped, 2.29 µm apart | `tests/test_bias_amp.py`, commit e91b0e0 |
 | area | 1195.4 µm² (40.35 x 29.63 µm) | same sign-off run, figure bias_amp.area_um2 |
 | wiring capacitance, all nets | 174.7 fF | same run, figure bias_amp.wiring_fF |
 | DRC, LVS, extraction | clean | same sign-off run |
@@ -181,7 +181,7 @@ and the wiring uses li1 and met1 only.
 
 The op-amp's input stage was swept over an input common mode of 0.45 to 0.86 V at the two
 ends of its range, with the mirror held at the front end's operating current
-(`make opamp-dc`, on the schematic, commit @CI@). The offset is the differential input at
+(`make opamp-dc`, on the schematic, commit e91b0e0). The offset is the differential input at
 which the second stage sinks exactly the mirror's reference, signed E1 − RT. The gain runs
 from INA − INB to PG with the tail bias held at its operating value.
 
@@ -217,8 +217,8 @@ capm and metal 4 only, because in the front end it lies over the heater's metal 
 
 | figure | value | run |
 |---|---|---|
-| devices extracted | one capacitor of 800 µm² (eight units merged), matching the schematic | `signoff run signoff/frontend.toml`, lvs item mim_array, commit @CI@ |
-| capacitance at tt, hand value | 1660.8 fF, from 8 x (2.00 fF/µm² x 100 µm² + 0.19 fF/µm x 40 µm) | `tests/test_mim_array.py`, commit @CI@ |
+| devices extracted | one capacitor of 800 µm² (eight units merged), matching the schematic | `signoff run signoff/frontend.toml`, lvs item mim_array, commit e91b0e0 |
+| capacitance at tt, hand value | 1660.8 fF, from 8 x (2.00 fF/µm² x 100 µm² + 0.19 fF/µm x 40 µm) | `tests/test_mim_array.py`, commit e91b0e0 |
 | capacitance at tt, extracted | 1750.1 fF, of which 101.5 fF is wiring and plate-edge capacitance between TOP and BOT | ngspice AC run at 1 MHz on the extracted cell, scratch deck not kept |
 | area | 3142.4 µm² (71.16 x 44.16 µm) | same sign-off run, figure mim_array.area_um2 |
 | DRC, LVS, extraction | clean | same sign-off run |
@@ -288,14 +288,14 @@ margin.
 | rb_value | 124.2 to 140.8 kΩ | 132.479 kΩ | tt | 8.3 kΩ |
 | area | at most 20 000 µm² | 18 684.6 µm² | outline | 1315.4 µm² |
 
-All figures come from `signoff run signoff/frontend.toml` at commit @CI@, whose verdict is
+All figures come from `signoff run signoff/frontend.toml` at commit e91b0e0, whose verdict is
 SIGNOFF PASS with all six planted faults caught. Note that ngspice drops the temperature
 coefficient of res_xhigh_po, so Rb is flat over temperature in these runs and the
 simulated currents at 125 °C are about 25 % low against silicon (design review, DR-3).
 
 | figure | value | run |
 |---|---|---|
-| DRC, LVS, extraction of the top cell | clean, every port matched | `signoff run signoff/frontend.toml`, commit @CI@ |
+| DRC, LVS, extraction of the top cell | clean, every port matched | `signoff run signoff/frontend.toml`, commit e91b0e0 |
 | wiring capacitance, all nets | 1324.9 fF, of which the heater's own is 325.1 fF | same run, figure frontend.wiring_fF |
 
 ## heater
