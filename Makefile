@@ -5,13 +5,13 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := frontend sram
 RUNS    ?= 300
 
-.PHONY: all gds signoff test check-ring floorplan bench mc mirror-mc loop stb gradient opamp-dc clean
+.PHONY: all gds signoff test check-ring floorplan figures bench mc mirror-mc loop stb gradient opamp-dc rb-tc clean
 all: gds
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e ".[test]"
+	$(PYTHON) -m pip install --quiet -e ".[test,plot]"
 	touch $@
 
 gds: $(VENV)/installed
@@ -40,6 +40,10 @@ signoff: gds
 floorplan: gds
 	$(PYTHON) -m intratherm.render build/gds/frontend.gds doc/floorplan.png --width 1200
 
+# Datasheet plots into doc/ and tables on stdout, from the last front-end sign-off run
+figures: $(VENV)/installed
+	$(PYTHON) -m intratherm.figures build/signoff/frontend doc
+
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -v
 
@@ -66,6 +70,12 @@ gradient: $(VENV)/installed
 opamp-dc: $(VENV)/installed
 	signoff sim signoff/frontend.toml opamp_dc --schematic --corner ss,tt --at vdd=1.62 --at temp=-40 --out build/signoff/frontend.sim.opamp_dc.cold
 	signoff sim signoff/frontend.toml opamp_dc --schematic --corner ff,tt --at vdd=1.98 --at temp=125 --out build/signoff/frontend.sim.opamp_dc.hot
+
+# Rb at ff is the hand value of the Rb test, since the rb bench runs at tt only
+rb-tc: $(VENV)/installed
+	signoff sim signoff/frontend.toml supply rb_tc --schematic --corner tt --at temp=-40,27,125 --at vdd=1.8 --out build/signoff/frontend.sim.rb_tc.tt
+	signoff sim signoff/frontend.toml supply --schematic --corner ff --at temp=125 --at vdd=1.62,1.8 --out build/signoff/frontend.sim.rb_tc.ff_flat
+	signoff sim signoff/frontend.toml rb_tc --schematic --corner ff --at temp=125 --at vdd=1.62,1.8 --at rb_nominal=112.628k --out build/signoff/frontend.sim.rb_tc.ff
 
 clean:
 	rm -rf build

@@ -53,14 +53,18 @@ Review of the plan
        for the silicon current, about 1.25 times the simulated one when hot.
      - ``test_xhigh_po_follows_its_card_temperature_coefficient`` (strict expected
        failure, listed below) and ``test_xhigh_po_is_flat_over_temperature_in_ngspice``.
-       The datasheet run with Rb's coefficient written in is not made yet.
+       The ``rb_tc`` bench writes the coefficient in: the currents at 125 °C rise by 25
+       to 29 % (``make rb-tc``, commit @CI@, datasheet).
    * - DR-4
      - One shorted Rb segment raises the supply current to about 11 µA, far under the
        25 µA limit, so the supply row cannot catch it.
      - minor
      - Currents are not raised to catch a fault. The unit-current window catches the
        short instead.
-     - Open until the top cell is drawn (``fault:rb_segment_shorted``).
+     - Faults ``rb_segment_shorted`` (unit-current row, caught at 0.912 µA) and
+       ``rb_segment_shorted_supply`` (supply row, not caught, as expected: 12.42 µA
+       against 25 µA at ff, 1.8 V, 125 °C), which stands in ``signoff/pending`` with
+       these numbers.
    * - DR-5
      - A PTAT loop with an ideal op-amp settles at zero current in ``.op``, and the
        supply row has only a maximum.
@@ -299,6 +303,15 @@ Found while drawing the layouts
        made inside the heated zone's south strip, between the Rb ring and the heater.
      - ``test_only_the_heater_has_metal_2_outside_the_zone`` and
        ``test_no_via_reaches_metal_2_under_the_band`` in ``tests/test_frontend.py``.
+   * - LY-4
+     - With Rb's temperature coefficient written in, the unit current at ff, 1.62 V,
+       125 °C reaches 0.850 µA, above the operating-point row's 0.80 µA. The row judges
+       the simulator's flat Rb, where the same point gives 0.674 µA.
+     - moderate
+     - Not fixed. The row stays as it is, because widening it would ease a gate. The
+       supply current keeps its margin (11.5 µA against 25 µA), and the plan's
+       linearity estimate allows 0.25 % at 1 µA.
+     - ``make rb-tc`` (commit @CI@, datasheet).
 
 Listed misses
 -------------

@@ -45,6 +45,7 @@ and `signoff run` compares the copy with the lock.
 | `make test` | runs the pytest suite, one line per test |
 | `make check-ring` | runs the closed guard-ring check on both PNP arrays |
 | `make floorplan` | draws the front end's top cell into `doc/floorplan.png` with KLayout |
+| `make figures` | draws the datasheet's plots into `doc/` from the last front-end sign-off run and prints its tables |
 | `make bench` | times the layout build |
 | `make mc RUNS=300` | the dem bench on 300 mismatch samples (the specification keeps 40) |
 | `make mirror-mc` | the unit sources' mismatch on 40 samples |
@@ -52,6 +53,7 @@ and `signoff run` compares the copy with the lock.
 | `make stb` | the bias loop's gain and margins at every corner and temperature |
 | `make gradient` | the unit current's shift when the mirror's outputs run 2 K hotter than its reference |
 | `make opamp-dc` | the op-amp's offset, gain and headroom over its input common mode at 1.62 V, −40 °C and 1.98 V, 125 °C |
+| `make rb-tc` | the supply and unit current with Rb's temperature coefficient written in, beside the same runs with the simulator's flat Rb |
 
 The characterisation targets run on the schematic and feed the sizing study.
 
@@ -81,6 +83,7 @@ The characterisation targets run on the schematic and feed the sizing study.
 | `heater` | `r_ohm`, the heater's resistance at 10 mA |
 | `rb` | `rb_kohm`, Rb at the unit current |
 | `opamp_dc` | the op-amp's input offset, DC gain and tail and pair headroom at five input common modes from 0.45 to 0.86 V |
+| `rb_tc` | `idd_ua`, `iu_ua` and `rb_kohm` with Rb a plain resistor that carries the card's temperature coefficient |
 | `mirror`, `loop`, `gradient` | characterisation only |
 
 The `stb` and `sweep` figures are computed from the run's own files by

@@ -269,29 +269,77 @@ The area row judges the top cell's outline, which is the heater's.
 
 ### Specification after extraction
 
-Every binding row of the specification is judged on the extracted top cell. The worst
-figure over the corners, supplies and temperatures that each row names is given with its
-margin.
+Every binding row of the specification is judged on the extracted top cell, over the
+corners, supplies and temperatures that the row names. The nominal value is tt at 27 °C
+and 1.8 V where the row has one.
 
-| row | limit | worst | at | margin |
-|---|---|---|---|---|
-| supply_current | at most 25 µA | 9.358 µA | ff, 1.8 V, 125 °C | 15.64 µA |
-| unit_current | 0.2 to 0.8 µA | 0.2861 µA (highest 0.6801 µA) | ss, 1.62 V, −40 °C | 0.086 µA |
-| startup_fast_ramp, startup_slow_ramp | at least 0.2 µA | 0.2861 µA | ss, −40 °C | 0.086 µA |
-| phase_margin | at least 60° | 77.8° | ff, 27 °C | 17.8° |
-| gain_margin | at least 10 dB | 19.0 dB | ff_res_high, 125 °C | 9.0 dB |
-| bias_ripple | at most 1 mV | 0.0022 mV | ss_res_low, 1.8 V, −40 °C | 0.998 mV |
-| dvbe_value | 41.69 to 42.53 mV | 42.101 to 42.129 mV | over the corners, 27 °C | 0.40 mV |
-| dvbe_spread | σ/mean at most 5e-4 | 6.48e-5 | tt, 27 °C, 40 mismatch samples | 4.35e-4 |
-| dvbe_linearity | at most 0.3 % | 0.155 % | ff | 0.145 points |
-| heater_resistance | 13.6 to 20.4 Ω | 14.236 Ω (highest 19.476 Ω) | ff (ss), 27 °C | 0.636 Ω |
-| rb_value | 124.2 to 140.8 kΩ | 132.479 kΩ | tt | 8.3 kΩ |
-| area | at most 20 000 µm² | 18 684.6 µm² | outline | 1315.4 µm² |
+| row | limit | least | nominal | greatest | margin |
+|---|---|---|---|---|---|
+| supply_current | at most 25 µA | 3.857 µA (ss, −40 °C) | 5.820 µA | 9.358 µA (ff, 125 °C) | 15.64 µA |
+| unit_current | 0.2 to 0.8 µA | 0.2861 µA (ss, 1.62 V, −40 °C) | 0.4283 µA | 0.6801 µA (ff, 1.62 V, 125 °C) | 0.086 µA |
+| startup_fast_ramp, startup_slow_ramp | at least 0.2 µA | 0.2861 µA (ss, −40 °C) | | 0.6792 µA (ff, 125 °C) | 0.086 µA |
+| phase_margin | at least 60° | 77.8° (ff, 27 °C) | 82.9° | 87.5° (ss, −40 °C) | 17.8° |
+| gain_margin | at least 10 dB | 19.0 dB (ff_res_high, 125 °C) | 27.9 dB | 36.5 dB (ss_res_low, −40 °C) | 9.0 dB |
+| bias_ripple | at most 1 mV | 0.6 nV (ff, 125 °C) | 15 nV | 2.2 µV (ss_res_low, −40 °C) | 0.998 mV |
+| dvbe_value | 41.69 to 42.53 mV | 42.101 mV (ff) | 42.113 mV | 42.129 mV (ss) | 0.40 mV |
+| dvbe_spread | σ/mean at most 5e-4 | | 6.48e-5 (40 samples) | | 4.35e-4 |
+| dvbe_linearity | at most 0.3 % | 0.103 % (ss) | 0.127 % | 0.155 % (ff) | 0.145 points |
+| heater_resistance | 13.6 to 20.4 Ω | 14.236 Ω (ff) | 16.850 Ω | 19.476 Ω (ss) | 0.636 Ω |
+| rb_value | 124.2 to 140.8 kΩ | | 132.479 kΩ | | 8.3 kΩ |
+| area | at most 20 000 µm² | | 18 684.6 µm² | | 1315.4 µm² |
 
-All figures come from `signoff run signoff/frontend.toml` at commit e91b0e0, whose verdict is
-SIGNOFF PASS with all six planted faults caught. Note that ngspice drops the temperature
-coefficient of res_xhigh_po, so Rb is flat over temperature in these runs and the
-simulated currents at 125 °C are about 25 % low against silicon (design review, DR-3).
+All figures come from `signoff run signoff/frontend.toml` at commit e91b0e0, whose verdict
+is SIGNOFF PASS with all six planted faults of that commit caught, and the table was read
+from its runs by `make figures`. Note that ngspice drops the temperature coefficient of
+res_xhigh_po, so Rb is flat over temperature in these runs and the simulated currents at
+125 °C are about 25 % low against silicon (design review, DR-3). The side run under
+"Rb's temperature coefficient" gives the figures with the coefficient written in.
+
+### ΔVBE and VBE against temperature
+
+![VBE and ΔVBE against temperature at tt, ss and ff](vbe_dvbe.png)
+
+| corner | VBE at −40 °C | VBE at 27 °C | VBE at 125 °C | ΔVBE at −40 °C | ΔVBE at 27 °C | ΔVBE at 125 °C |
+|---|---|---|---|---|---|---|
+| tt | 767.566 mV | 639.252 mV | 441.065 mV | 32.694 mV | 42.113 mV | 55.970 mV |
+| ss | 767.950 mV | 639.639 mV | 441.334 mV | 32.719 mV | 42.129 mV | 55.972 mV |
+| ff | 767.077 mV | 638.780 mV | 440.858 mV | 32.672 mV | 42.101 mV | 55.975 mV |
+
+Both are the DEM averages of the sweep bench on the extracted front end. The 27 °C column
+is interpolated between the sweep's 25 and 30 °C points, so VBE there differs from the dem
+bench's own 27 °C run by a few µV.
+
+### DEM states
+
+Without mismatch the six DEM states give the same ΔVBE, 42.113 mV at tt, 42.129 mV at ss
+and 42.101 mV at ff, with VBE of 639.256, 639.643 and 638.784 mV. Under mismatch each
+state departs by up to several hundred µV and the DEM average cancels it. Over the 40
+mismatch samples at tt, 27 °C the average is 42.1161 mV with σ/mean 6.48e-5, so 3σ is
+0.019 % of the mean against the row's 0.15 %.
+
+![Histogram of the DEM-averaged ΔVBE over 40 mismatch samples](dvbe_mc.png)
+
+The plots are drawn from the same run by `make figures`.
+
+### Rb's temperature coefficient
+
+The `rb_tc` bench replaces Rb with a plain resistor that carries the card's tc1, tc2 and
+tnom of 25 °C (tc1 = −2.47e-3 /K at tt, −2.32e-3 /K at ff, tc2 = 2.7e-6 /K²), and runs the
+supply bench's two settlings on the schematic (`make rb-tc`, commit @CI@).
+
+| corner, temperature | Rb, flat / with TC | unit current, flat / with TC | supply current, flat / with TC |
+|---|---|---|---|
+| tt, −40 °C | 132.48 / 155.26 kΩ | 0.3312 / 0.2826 µA | 4.464 / 3.838 µA |
+| tt, 27 °C | 132.48 / 131.83 kΩ | 0.4289 / 0.4309 µA | 5.816 / 5.842 µA |
+| tt, 125 °C | 132.48 / 103.33 kΩ | 0.5702 / 0.7325 µA | 7.772 / 9.900 µA |
+| ff, 125 °C, 1.62 V | 112.63 (hand value) / 89.54 kΩ | 0.6738 / 0.8500 µA | 9.111 / 11.422 µA |
+
+The resistances agree with the hand value R(25 °C) (1 + tc1 ΔT + tc2 ΔT²) to the last digit
+shown, for example 132.479 kΩ x 0.7800 = 103.33 kΩ at 125 °C. On silicon the currents at
+125 °C are therefore 25 to 29 % above the simulated ones. The supply current keeps its
+margin (11.5 µA at ff, 1.8 V, 125 °C against 25 µA), but the unit current at ff, 125 °C
+reaches 0.850 µA, above the operating-point row's 0.80 µA, which judges the simulator's
+flat Rb (design review, LY-4).
 
 | figure | value | run |
 |---|---|---|

@@ -427,3 +427,99 @@ These are damaged copies of the first twelve rows of the hand case (1 kHz to 3.5
 | `stb_zero_row.txt` | line 6 holds T = 0, which has no phase |
 
 The tests also refuse a file that does not exist and a folder given in place of a file.
+
+## A sign-off run in miniature for the datasheet figures
+
+Inputs of `intratherm.figures` (tests in `test_figures.py`). `figures_run/` has the layout
+of a sign-off run folder with two corners, tt and ss, three temperatures and three Monte
+Carlo samples, so the command is run on it with `--corners tt,ss --samples 3`.
+`figures_spoilt/` holds single files that must be refused. The logs keep only the lines of
+an ngspice log that matter here: a few lines of the simulator's preamble, the `meas`
+results, the figure lines in mV and the DEM average.
+
+### Sweeps
+
+`spec/sweep/<corner>/dvbe_sweep.txt` holds rows at −40, 27 and 125 °C, made as the sweep
+files above, with a0 = 200 µV/K and VBE from 1.2 V at tt, and a0 = 201 µV/K and VBE from
+1.21 V at ss. The per-state terms cancel in the DEM average.
+
+| corner | VBE at −40, 27, 125 °C (mV) | ΔVBE at −40, 27, 125 °C (mV) |
+|---|---|---|
+| tt | 733.7, 599.7, 403.7 | 46.63, 60.03, 79.63 |
+| ss | 743.7, 609.7, 413.7 | 46.863 15, 60.330 15, 80.028 15 |
+
+VBE of state 0 lies 0.5 mV below the mean, so a table made from one state misses by far
+more than the test's relative 1e-9.
+
+### DEM logs: the hand calculation
+
+`spec/dem/tt_temp_27/run.log` holds six unequal states:
+
+| state | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| ΔVBE (mV) | 41.0 | 41.5 | 42.0 | 42.5 | 43.0 | 45.0 |
+| VBE (mV) | 640 | 641 | 642 | 643 | 644 | 646 |
+
+    DEM average of ΔVBE = 255 / 6 = 42.5 mV, and the bench prints dvbe_mv = 4.25e+01
+    mean VBE = 3856 / 6 = 642.666 667 mV
+
+`spec/dem/ss_temp_27/run.log` holds six equal states of 42.6 mV and 650.1 mV.
+
+### Monte Carlo samples: the hand calculation
+
+`tt_temp_27_sample_1` to `_3` average 42.0, 42.1 and 42.5 mV, each from six states offset
+by −0.3, +0.3, −0.1, +0.1, −0.2 and +0.2 mV.
+
+    mean = 126.6 / 3 = 42.2 mV
+    deviations −0.2, −0.1, +0.3 mV, squares summing to 0.14 mV²
+    sigma = √(0.14 / 2) = 0.264 575 131 mV
+    sigma / mean = 0.006 269 552 870
+
+The sign-off's dvbe_spread divides by n − 1 (its 40 samples give 6.482 557 83e-5 that way).
+Dividing by n gives 0.005 119 068, which the test's relative 1e-9 refuses.
+
+### Specification values
+
+`spec/values.csv` holds eight rows in the sign-off's format:
+
+| row | least | nominal | greatest | what it tests |
+|---|---|---|---|---|
+| supply_current | 3.0 at ss | 5.0 | 9.0 at ff | one value at each corner |
+| unit_current | 0.41 at 1.62 V | 0.42 at 1.8 V | 0.43 at 1.98 V | three tt, 27 °C values, the nominal one at 1.8 V |
+| phase_margin | 70.5, first | 80.0 | 90.25, last | least first, greatest last |
+| gain_margin | 19.0, last | 25.0 | 30.0, first | greatest first, least last |
+| startup_fast_ramp | 0.33 | none | 0.57 | tt at −40 and 125 °C only |
+| dvbe_spread | 0.006 269 55 | 0.006 269 55 | 0.006 269 55 | a note after the conditions, no unit |
+| dvbe_linearity | 0.12 | 0.12 | 0.15 | tt without conditions |
+| area | 18 684.6 | none | 18 684.6 | a description, no corner |
+
+The test reads the rows in the file's order and reversed.
+
+### Files that must not give a figure
+
+| file | what is wrong |
+|---|---|
+| `dem_garbled.log` | `dvbe_3_mv = 4x.5` |
+| `dem_nan.log` | `vbe_2_mv = nan` |
+| `dem_empty_value.log` | `dvbe_mv = ` with no value |
+| `dem_unparsed.log` | `dvbe_4_mv: 43`, a line that is neither a figure nor a `meas` result |
+| `dem_missing_state.log` | no lines for state 5 |
+| `dem_seventh_state.log` | a `dvbe_6_mv` line |
+| `dem_repeated.log` | `dvbe_2_mv` printed twice |
+| `dem_average_twice.log` | dvbe_mv = 85 mV, twice the states' mean |
+| `dem_average_outside.log` | dvbe_mv 1.1 µV above the states' mean, past the 1 µV allowed for the printed digits |
+| `values_garbled.csv` | value `5.0x` |
+| `values_nan.csv` | value `nan` |
+| `values_empty_value.csv` | no value |
+| `values_short_row.csv` | four fields |
+| `values_unparsed_condition.csv` | `temp27` without its `=` |
+| `values_unparsed_where.csv` | conditions after `typical`, which is not a corner |
+| `values_bad_header.csv` | fields separated by semicolons |
+| `values_header_only.csv` | the header and no values |
+| `values_mixed_units.csv` | one row in uA and mA |
+| `values_mixed_netlists.csv` | one row from the layout and the schematic |
+| `values_two_nominal.csv` | two tt values, one at 27 °C and one at 1.8 V |
+
+`dem_average_inside.log` is the partner of `dem_average_outside.log`, 0.9 µV above the
+mean, and is read. The tests remove files and sample folders from a copy of
+`figures_run/` for the cases of a missing file.
