@@ -54,7 +54,7 @@ Review of the plan
      - ``test_xhigh_po_follows_its_card_temperature_coefficient`` (strict expected
        failure, listed below) and ``test_xhigh_po_is_flat_over_temperature_in_ngspice``.
        The ``rb_tc`` bench writes the coefficient in: the currents at 125 °C rise by 25
-       to 29 % (``make rb-tc``, commit @CI@, datasheet).
+       to 29 % (``make rb-tc``, commit 582aa53, datasheet).
    * - DR-4
      - One shorted Rb segment raises the supply current to about 11 µA, far under the
        25 µA limit, so the supply row cannot catch it.
@@ -311,7 +311,7 @@ Found while drawing the layouts
      - Not fixed. The row stays as it is, because widening it would ease a gate. The
        supply current keeps its margin (11.5 µA against 25 µA), and the plan's
        linearity estimate allows 0.25 % at 1 µA.
-     - ``make rb-tc`` (commit @CI@, datasheet).
+     - ``make rb-tc`` (commit 582aa53, datasheet).
 
 Listed misses
 -------------

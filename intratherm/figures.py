@@ -67,17 +67,21 @@ class RowSummary:
     greatest: Entry
 
 
-def read_dem_log(path: str | Path) -> DemRun:
-    """The six states and the DEM average that the dem bench prints into its run.log."""
-    path = Path(path)
+def _read_text(path: Path) -> str:
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise FiguresError(f"{path}: missing") from None
     except OSError as problem:
         raise FiguresError(f"{path}: cannot read: {problem.strerror}") from None
     except UnicodeDecodeError:
         raise FiguresError(f"{path}: not a text file") from None
+
+
+def read_dem_log(path: str | Path) -> DemRun:
+    """The six states and the DEM average that the dem bench prints into its run.log."""
+    path = Path(path)
+    text = _read_text(path)
 
     # Collect the figure lines
     found: dict[str, float] = {}
@@ -205,14 +209,7 @@ def parse_where(where: str, context: str) -> tuple[str | None, dict[str, float]]
 
 def read_values(path: str | Path) -> list[Entry]:
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise FiguresError(f"{path}: missing") from None
-    except OSError as problem:
-        raise FiguresError(f"{path}: cannot read: {problem.strerror}") from None
-    except UnicodeDecodeError:
-        raise FiguresError(f"{path}: not a text file") from None
+    text = _read_text(path)
 
     # Check the header
     reader = csv.reader(text.splitlines())

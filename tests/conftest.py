@@ -15,6 +15,13 @@ from intratherm.build import write_gds
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def read_layout(path: Path) -> tuple[kdb.Layout, kdb.Cell]:
+    """A GDS file read back with klayout.db, with its top cell."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
 def region(layout: kdb.Layout, top: kdb.Cell, layer: tech.Layer) -> kdb.Region:
     index = layout.find_layer(layer.layer, layer.datatype)
     if index is None:

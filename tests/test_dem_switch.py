@@ -11,8 +11,8 @@ import pytest
 from intratherm import build, tech
 from intratherm.build import write_gds
 from intratherm.primitives import switch
-from tests.conftest import ROOT, labels, region
-from tests.test_pfet_mirror import Nets, gates, read
+from tests.conftest import ROOT, labels, read_layout, region
+from tests.test_pfet_mirror import Nets, gates
 from tests.test_pnp import DBU_PER_UM, assert_ports_on_metal, configured
 
 LINES = ("EA", "EB", "VDD", "VSS")
@@ -46,7 +46,7 @@ def schematic_devices():
 
 @pytest.fixture(scope="module")
 def tile(tmp_path_factory):
-    return read(write_gds(switch.dem_switch(), tmp_path_factory.mktemp("gds") / "dem_switch.gds"))
+    return read_layout(write_gds(switch.dem_switch(), tmp_path_factory.mktemp("gds") / "dem_switch.gds"))
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +57,7 @@ def pair(tmp_path_factory):
     row = gdstk.Cell("dem_switch_pair")
     for k in range(2):
         row.add(gdstk.Reference(cell, (k * (x1 - x0), 0.0)))
-    layout, top = read(write_gds(row, tmp_path_factory.mktemp("gds") / "dem_switch_pair.gds"))
+    layout, top = read_layout(write_gds(row, tmp_path_factory.mktemp("gds") / "dem_switch_pair.gds"))
     return layout, top, round((x1 - x0) * DBU_PER_UM)
 
 
@@ -293,7 +293,7 @@ def test_the_least_width_builds(tmp_path, monkeypatch):
     monkeypatch.setitem(build.GENERATORS, "dem_switch",
                         functools.partial(switch.dem_switch, width=0.42))
     (path,) = build.build(["dem_switch"], tmp_path)
-    layout, top = read(path)
+    layout, top = read_layout(path)
     widths = {name: channel.height() for name, channel in devices(layout, top).items()}
     print(f"channel widths {widths}")
     assert widths["XSA"] == widths["XSB"] == 420

@@ -10,7 +10,7 @@ import pytest
 from intratherm import build, magic, tech
 from intratherm.build import write_gds
 from intratherm.primitives import mim
-from tests.conftest import ROOT, kit_file, labels, region
+from tests.conftest import ROOT, kit_file, labels, read_layout, region
 from tests.test_pnp import DBU_PER_UM, assert_ports_on_metal
 
 # Layers the array may hold; the kit's generator adds its own boundary (prBoundary)
@@ -24,21 +24,15 @@ AREA_CAP = r"camimc\s*=\s*([\d.eE+-]+)"
 PERIMETER_CAP = r"cpmimc\s*=\s*([\d.eE+-]+)"
 
 
-def read(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
 @pytest.fixture(scope="module")
 def array_layout(tmp_path_factory):
-    return read(write_gds(mim.mim_array(), tmp_path_factory.mktemp("gds") / "mim_array.gds"))
+    return read_layout(write_gds(mim.mim_array(), tmp_path_factory.mktemp("gds") / "mim_array.gds"))
 
 
 @pytest.fixture(scope="module")
 def row_layout(tmp_path_factory):
     path = write_gds(mim.mim_array(rows=1), tmp_path_factory.mktemp("gds") / "mim_array.gds")
-    return read(path)
+    return read_layout(path)
 
 
 def plates(layout, top):

@@ -9,7 +9,7 @@ import pytest
 from intratherm import build, tech
 from intratherm.build import write_gds
 from intratherm.primitives import mirror
-from tests.conftest import labels, region
+from tests.conftest import labels, read_layout, region
 from tests.test_pnp import DBU_PER_UM, assert_ports_on_metal, configured
 
 PORTS = ["VDD", "PG", "LA", "LB", "U0", "U1", "U2", "U3", "U4", "U5", "BIAS", "SENSE"]
@@ -18,15 +18,9 @@ CONTACTS = (("sd", tech.LICON), (tech.POLY, tech.LICON), (tech.TAP, tech.LICON),
             (tech.LICON, tech.LI), (tech.LI, tech.MCON), (tech.MCON, tech.MET1))
 
 
-def read(path):
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
 @pytest.fixture(scope="module")
 def mirror_layout(tmp_path_factory):
-    return read(write_gds(mirror.pfet_mirror(), tmp_path_factory.mktemp("gds") / "pfet_mirror.gds"))
+    return read_layout(write_gds(mirror.pfet_mirror(), tmp_path_factory.mktemp("gds") / "pfet_mirror.gds"))
 
 
 def gates(layout, top):
@@ -197,5 +191,5 @@ def test_the_least_width_builds(tmp_path, monkeypatch):
     monkeypatch.setitem(build.GENERATORS, "pfet_mirror",
                         functools.partial(mirror.pfet_mirror, width=0.42))
     (path,) = build.build(["pfet_mirror"], tmp_path)
-    layout, top = read(path)
+    layout, top = read_layout(path)
     assert {channel.width() for channel in gates(layout, top)} == {420}

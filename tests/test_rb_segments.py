@@ -14,7 +14,7 @@ from intratherm import build, magic, tech
 from intratherm.build import write_gds
 from intratherm.primitives import resistor
 from intratherm.primitives.pnp import pnp_array
-from tests.conftest import ROOT, labels, region
+from tests.conftest import ROOT, labels, read_layout, region
 
 DBU_PER_UM = round(1 / tech.DBU)
 SEGMENT_LAYERS = (tech.POLY, tech.POLY_RES, tech.URPM)
@@ -37,12 +37,6 @@ RBODY = r"rbody0 = \{\S+\*leff/\(" + NARROW + r"\)\}"
 RHEAD = r"rhead0 = \{([\d.]+)/\(weff-[\d.]+\*max\([\d.]+-w,0\)\+([\d.]+)\)\}"
 SHEET = r"res_xhigh_po_rs = \{([\d.]+)\+corner_factor\*(-?[\d.]+)\}"
 HEAD_FACTOR = r"sw_poly_head_res = \{([\d.]+)\+corner_factor\*(-?[\d.]+)\}"
-
-
-def read_layout(path: Path) -> tuple[kdb.Layout, kdb.Cell]:
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
 
 
 @pytest.fixture(scope="module")

@@ -288,9 +288,11 @@ and 1.8 V where the row has one.
 | rb_value | 124.2 to 140.8 kΩ | | 132.479 kΩ | | 8.3 kΩ |
 | area | at most 20 000 µm² | | 18 684.6 µm² | | 1315.4 µm² |
 
-All figures come from `signoff run signoff/frontend.toml` at commit e91b0e0, whose verdict
-is SIGNOFF PASS with all six planted faults of that commit caught, and the table was read
-from its runs by `make figures`. Note that ngspice drops the temperature coefficient of
+All figures come from `make signoff` at commit 582aa53 and were read from its runs by
+`make figures`. The front end's verdict there is SIGNOFF OPEN, because one of its eight
+planted faults, `rb_segment_shorted_supply`, is not caught by the supply row, as the
+design review's DR-4 expects. The same figures came out of the run at commit e91b0e0,
+which had six faults and signed off with SIGNOFF PASS. Note that ngspice drops the temperature coefficient of
 res_xhigh_po, so Rb is flat over temperature in these runs and the simulated currents at
 125 °C are about 25 % low against silicon (design review, DR-3). The side run under
 "Rb's temperature coefficient" gives the figures with the coefficient written in.
@@ -325,7 +327,7 @@ The plots are drawn from the same run by `make figures`.
 
 The `rb_tc` bench replaces Rb with a plain resistor that carries the card's tc1, tc2 and
 tnom of 25 °C (tc1 = −2.47e-3 /K at tt, −2.32e-3 /K at ff, tc2 = 2.7e-6 /K²), and runs the
-supply bench's two settlings on the schematic (`make rb-tc`, commit @CI@).
+supply bench's two settlings on the schematic (`make rb-tc`, commit 582aa53).
 
 | corner, temperature | Rb, flat / with TC | unit current, flat / with TC | supply current, flat / with TC |
 |---|---|---|---|

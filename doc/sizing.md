@@ -1,9 +1,9 @@
 # Sizing study of the front end
 
 This study explains how each size of the front end was chosen and names the run that
-supports it. Every figure of the bias loop comes from the schematic, because the front end
-is not laid out as a whole yet, simulated by ngspice 45 with the PDK's combined models
-through `signoff`.
+supports it. Every figure of the bias loop here comes from the schematic, simulated by
+ngspice 45 with the PDK's combined models through `signoff`, as the sizes were chosen
+before the layout. The figures of the extracted front end are in the datasheet.
 Unless a row says otherwise, a figure comes from `make signoff` at commit ac107cb on an
 8-core machine, and a `make` target in a row names a characterisation run at the same
 commit.
@@ -273,6 +273,7 @@ within 2 %. The datasheet gives the layout, the pulse rating and the thermal est
 
 ## Not yet studied
 
-- Layout parasitics, beyond the added capacitance of the `stb` bench.
-- The heater's gradient on the op-amp's input pair.
-- Rb's temperature coefficient on silicon (DR-3).
+- The heater's gradient on the op-amp's input pair, now that the pair is drawn as a
+  cross-coupled quad.
+- The top cell's own wiring in the `stb` bench, which assembles the loop from the
+  extracted cells.
