@@ -17,8 +17,8 @@ from .primitives.resistor import rb_segments
 from .primitives.switch import dem_switch
 from .tech import Layer, on_grid
 
-# Floorplan, in the heater's coordinates: the heated zone is the square of side ZONE
-# about the origin, and the band around it is the heater's metal 2.
+# Floorplan in the heater's coordinates. The heated zone is the square of side ZONE about
+# the origin, and the heater's metal-2 band surrounds it.
 ZONE_EDGE = ZONE / 2
 ARRAY_AT = (-6.7, 0.0)          # PNP array and the Rb segments around it
 BIAS_PNP_AT = (13.6, 0.0)
@@ -226,7 +226,7 @@ def _route_bias_core(top: gdstk.Cell, amp: Instance, mirror: Instance, rb: Insta
     west = amp.pin("INA")[0]
     zone_west = on_grid(-ZONE_EDGE + 0.7)
 
-    # INA and INB up the op-amp's west side into the zone
+    # Run INA and INB up the op-amp's west side into the zone
     ina_y, inb_y = -14.0, -17.0
     for port, lane, level in (("INA", west - 1.25, ina_y), ("INB", west - 0.65, inb_y)):
         pin = amp.pin(port)
@@ -234,7 +234,7 @@ def _route_bias_core(top: gdstk.Cell, amp: Instance, mirror: Instance, rb: Insta
         wire(top, tech.MET1, [(pin[0] + 0.15, y), (lane, y), (lane, level),
                               (zone_west if port == "INA" else -18.05, level)])
 
-    # E1 from the pair's strap over met4 to INA and to LA
+    # Carry E1 from the pair's strap over met4 to INA and to LA
     e1 = pair.pin("E1")
     e1_x, e1_y = on_grid(e1[0] + 2.0), centre(e1)[1]
     stack(top, tech.MET2, tech.MET4, e1_x, e1_y)
@@ -246,13 +246,13 @@ def _route_bias_core(top: gdstk.Cell, amp: Instance, mirror: Instance, rb: Insta
     wire(top, tech.MET4, [(la_x, ina_y), (la_x, la_top)])
     stack(top, tech.MET1, tech.MET4, la_x, la_top)
 
-    # LA north past the loop ports, under the PG run in li1
+    # Take LA north past the loop ports, under the PG run in li1
     crossing = mirror.pin("SENSE")[3] + 0.5 + 2 * 0.5
     wire(top, tech.MET1, [(la_x, la[3] - 0.15), (la_x, crossing - 0.5)])
     jumper(top, (la_x, crossing - 0.5), (la_x, crossing + 0.5))
     wire(top, tech.MET1, [(la_x, crossing + 0.5), (la_x, la_top)])
 
-    # RT from its pad over met3 to INB and to LB
+    # Carry RT from its pad over met3 to INB and to LB
     rt = rb.pin("RT")
     rt_x, rt_y = centre(rt)
     lb = mirror.pin("LB")
@@ -267,7 +267,7 @@ def _route_bias_core(top: gdstk.Cell, amp: Instance, mirror: Instance, rb: Insta
     wire(top, tech.MET1, [(centre(lb)[0], lb[3] - 0.15), (centre(lb)[0], low), (lb_x, low),
                           (lb_x, rt_level)])
 
-    # E8 from the pair's loop north around the array to RB over met2
+    # Carry E8 from the pair's loop north around the array to RB over met2
     e8_x, e8_y = pair.point("E8")
     rb_pad = rb.pin("RB")
     north = on_grid(ZONE_EDGE - 2.5)

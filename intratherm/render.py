@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 from . import tech
 
-# Fill colour of each layer drawn; every other layer is hidden
+# Fill colour of each layer drawn, the others hidden
 COLOURS = {
     tech.NWELL: 0xc8f0c8, tech.DIFF: 0x2e9e2e, tech.TAP: 0x1f6f1f, tech.POLY: 0xd03030,
     tech.LI: 0x9a7fd1, tech.MET1: 0x3b6fd8, tech.MET2: 0xd040d0, tech.MET3: 0x20b0b0,

@@ -52,9 +52,10 @@ def mim_array(units: int = UNITS, rows: int = ROWS, width: float = WIDTH,
                              unit.strip[2] - unit.plate[0] + tech.MET4_WIDE_SPACE,
                              _width(unit.capm) + tech.CAPM_SPACE))
 
-    # Pitch the rows, wider across a bus gap; one active row has a wide gap on both sides
-    # to keep its centroid on the array's centre. The bus keeps m4.5ab to the contact
-    # strips too, because Magic counts it as part of the top plates it joins.
+    # Pitch the rows, wider across a bus gap
+    # A single active row gets a wide gap on both sides, so that its centroid stays on the
+    # array's centre. The bus keeps m4.5ab to the contact strips too, because Magic counts
+    # it as part of the top plates it joins.
     tight = _ceil_grid(max(_height(unit.capm) + tech.CAPM_SPACE,
                            _height(unit.plate) + tech.MET4_WIDE_SPACE,
                            _height(unit.strip) + tech.MET4_SPACE))
