@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import gdstk
 
 from . import tech
-from .geometry import Box, box, label, transform, via
+from .geometry import Box, box, label, outline, transform, via
 from .primitives.amplifier import bias_amp
 from .primitives.heater import ZONE, heater
 from .primitives.mim import mim_array
@@ -58,8 +58,7 @@ class Instance:
             for polygon in self.cell.get_polygons(layer=layer.layer, datatype=layer.datatype,
                                                   depth=0):
                 if polygon.contain(text.origin):
-                    (x0, y0), (x1, y1) = polygon.bounding_box()
-                    return transform((x0, y0, x1, y1), self.origin, self.rotation,
+                    return transform(outline(polygon), self.origin, self.rotation,
                                      self.x_reflection)
         raise KeyError(f"{self.cell.name} has no port {name} on metal")
 

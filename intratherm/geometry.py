@@ -20,6 +20,18 @@ def box(cell: gdstk.Cell, layer: Layer, corners: Box) -> None:
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer.layer, datatype=layer.datatype))
 
 
+def outline(shape: gdstk.Polygon | gdstk.Cell) -> Box:
+    """The bounding box of a polygon or cell, snapped to the manufacturing grid."""
+    (x0, y0), (x1, y1) = shape.bounding_box()
+    return (on_grid(x0), on_grid(y0), on_grid(x1), on_grid(y1))
+
+
+def hull(boxes: list[Box]) -> Box:
+    """The least box that holds every box given."""
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
+            max(b[3] for b in boxes))
+
+
 def square(cx: float, cy: float, side: float) -> Box:
     return (cx - side / 2, cy - side / 2, cx + side / 2, cy + side / 2)
 

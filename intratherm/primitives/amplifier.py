@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import gdstk
 
 from .. import magic, tech
-from ..geometry import Box, box, label, tap
+from ..geometry import Box, box, hull, label, outline, tap
 from ..tech import on_grid
 from .mosfet import Mosfet, Placed, check, mosfet, place
 
@@ -340,9 +340,7 @@ def _rel(device: Mosfet, layer: tech.Layer) -> Box:
 
 def _pads(device: Mosfet) -> Box:
     """Hull of the gate pads in device coordinates."""
-    pads = device.gates
-    return (min(p[0] for p in pads), min(p[1] for p in pads), max(p[2] for p in pads),
-            max(p[3] for p in pads))
+    return hull(device.gates)
 
 
 def _diff(placed: Placed) -> Box:
@@ -412,9 +410,7 @@ def _merge_pads(cell: gdstk.Cell, placed: Placed, nets: list[str]) -> None:
 
 
 def _pads_of(placed: Placed, nets: list[str], net: str) -> Box:
-    pads = [pad for pad, name in zip(placed.gates, nets) if name == net]
-    return (min(p[0] for p in pads), min(p[1] for p in pads), max(p[2] for p in pads),
-            max(p[3] for p in pads))
+    return hull([pad for pad, name in zip(placed.gates, nets) if name == net])
 
 
 def _tie_end(cell: gdstk.Cell, placed: Placed, end: int) -> None:
@@ -518,7 +514,7 @@ def _resistor(cell: gdstk.Cell, x: float, first_y: float) -> list[tuple[Box, Box
     length = on_grid(RZ_LENGTH / RZ_SEGMENTS)
     segment = _segment(length)
     (x0, y0), (x1, y1) = segment.bounding_box()
-    pads = sorted(_bbox(p) for p in segment.get_polygons(layer=tech.MET1.layer,
+    pads = sorted(outline(p) for p in segment.get_polygons(layer=tech.MET1.layer,
                                                           datatype=tech.MET1.datatype))
     heads = []
     for k in range(RZ_SEGMENTS):
@@ -529,7 +525,7 @@ def _resistor(cell: gdstk.Cell, x: float, first_y: float) -> list[tuple[Box, Box
         heads.append((turned[0], turned[1]))
 
     # Cover the segments with one implant, since Magic draws each its own (psd.2)
-    implant = [_bbox(p) for p in segment.get_polygons(layer=tech.PSDM.layer,
+    implant = [outline(p) for p in segment.get_polygons(layer=tech.PSDM.layer,
                                                        datatype=tech.PSDM.datatype)][0]
     last = on_grid(first_y - (RZ_SEGMENTS - 1) * RESISTOR_PITCH)
     box(cell, tech.PSDM, (x - implant[3], last + implant[0], x - implant[1], first_y + implant[2]))
@@ -554,7 +550,7 @@ def _segment(length: float) -> gdstk.Cell:
         raise magic.MagicError(f"Magic wrote {[c.name for c in library.cells]}, not one {HIGH_PO}")
     segment = drawn[0]
     segment.name = f"high_po_0p35_l{length:.2f}".replace(".", "p")
-    markers = [_bbox(p) for p in segment.get_polygons(layer=tech.POLY_RES.layer,
+    markers = [outline(p) for p in segment.get_polygons(layer=tech.POLY_RES.layer,
                                                        datatype=tech.POLY_RES.datatype)]
     sizes = [(round(m[2] - m[0], 3), round(m[3] - m[1], 3)) for m in markers]
     if sizes != [(RZ_WIDTH, round(length, 3))]:
@@ -562,7 +558,3 @@ def _segment(length: float) -> gdstk.Cell:
                                "um segment")
     return segment
 
-
-def _bbox(polygon: gdstk.Polygon) -> Box:
-    (x0, y0), (x1, y1) = polygon.bounding_box()
-    return (on_grid(x0), on_grid(y0), on_grid(x1), on_grid(y1))

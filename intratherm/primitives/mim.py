@@ -7,7 +7,7 @@ from numbers import Real
 import gdstk
 
 from .. import magic, tech
-from ..geometry import Box, box, label
+from ..geometry import Box, box, label, outline
 from ..tech import GRID, on_grid
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -158,11 +158,8 @@ def _device(width: float, length: float) -> gdstk.Cell:
 
 
 def _boxes(cell: gdstk.Cell, layer: tech.Layer) -> list[Box]:
-    found = []
-    for polygon in cell.get_polygons(layer=layer.layer, datatype=layer.datatype):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append((on_grid(x0), on_grid(y0), on_grid(x1), on_grid(y1)))
-    return found
+    return [outline(polygon) for polygon in cell.get_polygons(layer=layer.layer,
+                                                               datatype=layer.datatype)]
 
 
 def _moved(corners: Box, x: float, y: float) -> Box:

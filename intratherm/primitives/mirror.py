@@ -4,7 +4,7 @@ from __future__ import annotations
 import gdstk
 
 from .. import tech
-from ..geometry import Box, box, label, tap
+from ..geometry import Box, box, hull, label, tap
 from ..tech import on_grid
 from .mosfet import Mosfet, mosfet, place
 
@@ -56,7 +56,7 @@ def pfet_mirror(width: float = WIDTH, length: float = LENGTH,
     # closer than psd.2 and lvtn.2
     for layer in (tech.PSDM, tech.LVTN):
         extents = [unit.layer_extent(layer) for unit in placed]
-        box(top, layer, _union(extents))
+        box(top, layer, hull(extents))
 
     # Run sources to the VDD rail
     rail_top = on_grid(min(unit.terminals[0][1] for unit in placed) - RAIL_GAP)
@@ -71,7 +71,7 @@ def pfet_mirror(width: float = WIDTH, length: float = LENGTH,
     tap_box = (rail[0] + tech.NWELL_ENC_NTAP, rail[1] - TAP_HEIGHT, rail[2] - tech.NWELL_ENC_NTAP,
                rail[1])
     tap(top, tap_box, tech.NSDM)
-    wells = _union([unit.layer_extent(tech.NWELL) for unit in placed])
+    wells = hull([unit.layer_extent(tech.NWELL) for unit in placed])
     box(top, tech.NWELL, (rail[0], tap_box[1] - tech.NWELL_ENC_NTAP, rail[2], wells[3]))
 
     # Run drains north to the upper edge
@@ -101,16 +101,8 @@ def pfet_mirror(width: float = WIDTH, length: float = LENGTH,
 def _pitch(device: Mosfet) -> float:
     """Row pitch of the turned device: its gate contacts' licon.9 room to the next diffusion."""
     diffusion = device.layer_extent(tech.DIFF)
-    contacts = [_box_of(polygon) for polygon in device.cell.get_polygons(
-        layer=tech.LICON.layer, datatype=tech.LICON.datatype)]
-    outside = [c for c in contacts if c[1] >= diffusion[3] or c[3] <= diffusion[1]]
-    north = max(c[3] for c in outside)
+    north = max(contact[3] for contact in device.gate_contacts)
     return on_grid(north - diffusion[1] + tech.POLY_LICON_PDIFF_SPACE)
-
-
-def _box_of(polygon: gdstk.Polygon) -> Box:
-    (x0, y0), (x1, y1) = polygon.bounding_box()
-    return (on_grid(x0), on_grid(y0), on_grid(x1), on_grid(y1))
 
 
 def _join(top: gdstk.Cell, pad: Box, strip: Box) -> None:
@@ -120,11 +112,6 @@ def _join(top: gdstk.Cell, pad: Box, strip: Box) -> None:
     else:
         corner = (pad[0], strip[1], strip[2], pad[1] + tech.MET1_W * 2)
     box(top, tech.MET1, corner)
-
-
-def _union(extents: list[Box]) -> Box:
-    return (min(e[0] for e in extents), min(e[1] for e in extents),
-            max(e[2] for e in extents), max(e[3] for e in extents))
 
 
 def _check_order(order: object) -> None:

@@ -9,7 +9,7 @@ from numbers import Real
 import gdstk
 
 from .. import magic, tech
-from ..geometry import Box, transform
+from ..geometry import Box, hull, outline, transform
 from ..tech import on_grid
 
 # Model, least width and least length of each kind drawn
@@ -44,14 +44,20 @@ class Mosfet:
 
     @property
     def extent(self) -> Box:
-        (x0, y0), (x1, y1) = self.cell.bounding_box()
-        return (on_grid(x0), on_grid(y0), on_grid(x1), on_grid(y1))
+        return outline(self.cell)
+
+    def shapes(self, layer: tech.Layer) -> list[Box]:
+        return [outline(polygon) for polygon in self.cell.get_polygons(
+            layer=layer.layer, datatype=layer.datatype)]
 
     def layer_extent(self, layer: tech.Layer) -> Box:
-        boxes = [_bbox(polygon) for polygon in self.cell.get_polygons(
-            layer=layer.layer, datatype=layer.datatype)]
-        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
-                max(b[2] for b in boxes), max(b[3] for b in boxes))
+        return hull(self.shapes(layer))
+
+    @property
+    def gate_contacts(self) -> list[Box]:
+        """The licons on poly, north or south of the diffusion."""
+        diffusion = self.layer_extent(tech.DIFF)
+        return [c for c in self.shapes(tech.LICON) if c[1] >= diffusion[3] or c[3] <= diffusion[1]]
 
 
 @dataclass(frozen=True)
@@ -83,6 +89,13 @@ class Placed:
 
     def layer_extent(self, layer: tech.Layer) -> Box:
         return self.moved(self.device.layer_extent(layer))
+
+    def shapes(self, layer: tech.Layer) -> list[Box]:
+        return [self.moved(shape) for shape in self.device.shapes(layer)]
+
+    @property
+    def gate_contacts(self) -> list[Box]:
+        return [self.moved(contact) for contact in self.device.gate_contacts]
 
 
 def place(cell: gdstk.Cell, device: Mosfet, origin: tuple[float, float], rotation: int = 0,
@@ -139,7 +152,7 @@ def _drawn(kind: str, width: float, length: float, fingers: int, north: bool,
     diffusion = _single(cell, tech.DIFF)
     strips, pads = [], []
     for polygon in cell.get_polygons(layer=tech.MET1.layer, datatype=tech.MET1.datatype):
-        corners = _bbox(polygon)
+        corners = outline(polygon)
         inside = corners[1] >= diffusion[1] - 1e-9 and corners[3] <= diffusion[3] + 1e-9
         (strips if inside else pads).append(corners)
     strips.sort()
@@ -147,7 +160,7 @@ def _drawn(kind: str, width: float, length: float, fingers: int, north: bool,
 
     # Hold the drawing to the size asked for, since the kit's generator clamps some
     # sizes with only a message
-    gates = sorted(corners for corners in (_bbox(polygon) for polygon in cell.get_polygons(
+    gates = sorted(corners for corners in (outline(polygon) for polygon in cell.get_polygons(
         layer=tech.POLY.layer, datatype=tech.POLY.datatype))
         if corners[1] < diffusion[1] and corners[3] > diffusion[3])
     lengths = {round(g[2] - g[0], 3) for g in gates}
@@ -161,16 +174,12 @@ def _drawn(kind: str, width: float, length: float, fingers: int, north: bool,
 
 
 def _single(cell: gdstk.Cell, layer: tech.Layer) -> Box:
-    boxes = [_bbox(polygon) for polygon in cell.get_polygons(layer=layer.layer,
+    boxes = [outline(polygon) for polygon in cell.get_polygons(layer=layer.layer,
                                                               datatype=layer.datatype)]
     if len(boxes) != 1:
         raise magic.MagicError(f"{cell.name}: expected one {layer.name} shape, found {len(boxes)}")
     return boxes[0]
 
-
-def _bbox(polygon: gdstk.Polygon) -> Box:
-    (x0, y0), (x1, y1) = polygon.bounding_box()
-    return (on_grid(x0), on_grid(y0), on_grid(x1), on_grid(y1))
 
 
 def _is_length(value: object) -> bool:

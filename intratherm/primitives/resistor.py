@@ -7,7 +7,7 @@ from numbers import Real
 import gdstk
 
 from .. import magic, tech
-from ..geometry import Box, box, cut_array, grow, label, ring, ring_cuts
+from ..geometry import Box, box, cut_array, grow, label, outline, ring, ring_cuts
 from ..tech import on_grid
 from .pnp import pnp_array
 
@@ -106,7 +106,7 @@ class _Segment:
         (x0, y0), (x1, y1) = device.bounding_box()
         self.half_width = on_grid(x1)
         self.half_length = on_grid(y1)
-        pads = sorted((_bbox(polygon) for polygon in device.get_polygons(
+        pads = sorted((outline(polygon) for polygon in device.get_polygons(
             layer=tech.MET1.layer, datatype=tech.MET1.datatype)), key=lambda pad: pad[1])
         centred = on_grid(x0) == -self.half_width and on_grid(y0) == -self.half_length
         if len(pads) != 2 or not centred:
@@ -114,9 +114,9 @@ class _Segment:
                                    f"heads, found {len(pads)} heads in {device.bounding_box()}")
         self.pads = pads
         self.pad_half_width = on_grid((pads[0][2] - pads[0][0]) / 2)
-        implant = max(_bbox(polygon)[2] for polygon in device.get_polygons(
+        implant = max(outline(polygon)[2] for polygon in device.get_polygons(
             layer=tech.PSDM.layer, datatype=tech.PSDM.datatype))
-        poly = max(_bbox(polygon)[2] for polygon in device.get_polygons(
+        poly = max(outline(polygon)[2] for polygon in device.get_polygons(
             layer=tech.POLY.layer, datatype=tech.POLY.datatype))
 
         # Gap from the array's implant edge to this tech.URPM edge that keeps psd.2 between the
@@ -124,11 +124,6 @@ class _Segment:
         self.least_array_gap = on_grid(max(
             tech.SDM_SPACE - (self.half_width - implant),
             tech.POLY_DIFF_SPACE - (self.half_width - poly) - tech.SDM_ENC_DIFF, 0))
-
-
-def _bbox(polygon: gdstk.Polygon) -> Box:
-    (x0, y0), (x1, y1) = polygon.bounding_box()
-    return (on_grid(x0), on_grid(y0), on_grid(x1), on_grid(y1))
 
 
 def _place(top: gdstk.Cell, device: gdstk.Cell, geometry: _Segment, centre: tuple[float, float],
@@ -190,7 +185,7 @@ def _device(width: float, length: float) -> gdstk.Cell:
 
     # Hold the body marker to the size asked for, since the kit's generator clamps some
     # sizes with only a message
-    markers = [_bbox(polygon) for polygon in device.get_polygons(
+    markers = [outline(polygon) for polygon in device.get_polygons(
         layer=tech.POLY_RES.layer, datatype=tech.POLY_RES.datatype)]
     sizes = [(round(x1 - x0, 3), round(y1 - y0, 3)) for x0, y0, x1, y1 in markers]
     if sizes != [(round(width, 3), round(length, 3))]:

@@ -4,7 +4,7 @@ from __future__ import annotations
 import gdstk
 
 from .. import tech
-from ..geometry import Box, box, label, tap, via
+from ..geometry import Box, box, hull, label, tap, via
 from ..tech import on_grid
 from .mosfet import Placed, check, mosfet, place
 
@@ -43,7 +43,7 @@ def dem_switch(width: float = WIDTH, length: float = LENGTH) -> gdstk.Cell:
     (gate_a,), (gate_b,) = steer_a.gates, steer_b.gates
 
     # Place the inverter's pfet with its gate contact level with the pair's, clear of licon.9
-    contact_bottom = min(c[1] for c in _gate_contacts(steer_a))
+    contact_bottom = min(c[1] for c in steer_a.gate_contacts)
     y = contact_bottom - tech.POLY_LICON_PDIFF_SPACE - pullup.layer_extent(tech.DIFF)[3]
     inverter_p = place(top, pullup, (centre, y))
     inverter_p_diffusion = inverter_p.layer_extent(tech.DIFF)
@@ -52,10 +52,10 @@ def dem_switch(width: float = WIDTH, length: float = LENGTH) -> gdstk.Cell:
 
     # Cover the three gate contacts with one NPC, since they sit closer than npc.2
     npc = [unit.layer_extent(tech.NPC) for unit in (steer_a, steer_b, inverter_p)]
-    box(top, tech.NPC, _union(npc))
+    box(top, tech.NPC, hull(npc))
 
     # Cover the pair with one p+ implant running to both edges
-    implant = _union([steer_a.layer_extent(tech.PSDM), steer_b.layer_extent(tech.PSDM)])
+    implant = hull([steer_a.layer_extent(tech.PSDM), steer_b.layer_extent(tech.PSDM)])
     box(top, tech.PSDM, (0.0, implant[1], pitch, implant[3]))
 
     # Join the U strips in li1 and met1
@@ -109,7 +109,7 @@ def dem_switch(width: float = WIDTH, length: float = LENGTH) -> gdstk.Cell:
     # Draw one n-well over the pair, the pfet and the tap
     wells = [unit.layer_extent(tech.NWELL) for unit in (steer_a, steer_b, inverter_p)]
     well_bottom = on_grid(vdd[1] - tech.NWELL_ENC_NTAP)
-    box(top, tech.NWELL, (0.0, well_bottom, pitch, _union(wells)[3]))
+    box(top, tech.NWELL, (0.0, well_bottom, pitch, hull(wells)[3]))
 
     # Draw the VSS rail over a p+ tap
     vss = (0.0, on_grid(well_bottom - tech.PTAP_SPACE_NWELL - TAP_HEIGHT), pitch,
@@ -147,27 +147,9 @@ def dem_switch(width: float = WIDTH, length: float = LENGTH) -> gdstk.Cell:
 
 def _li_under(unit: Placed, pad: Box) -> Box:
     """The device's own li1 under one of its met1 pads, in the parent's coordinates."""
-    for polygon in unit.device.cell.get_polygons(layer=tech.LI.layer, datatype=tech.LI.datatype):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        corners = unit.moved((x0, y0, x1, y1))
+    for corners in unit.shapes(tech.LI):
         if corners[0] < pad[2] and pad[0] < corners[2] and corners[1] < pad[3] and pad[1] < corners[3]:
             return corners
     raise ValueError(f"no li1 under the pad {pad} of {unit.device.cell.name}")
 
 
-def _gate_contacts(unit: Placed) -> list[Box]:
-    """The licons of a placed device that lie on poly, outside its diffusion."""
-    diffusion = unit.layer_extent(tech.DIFF)
-    contacts = []
-    for polygon in unit.device.cell.get_polygons(layer=tech.LICON.layer,
-                                                 datatype=tech.LICON.datatype):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        corners = unit.moved((x0, y0, x1, y1))
-        if corners[1] >= diffusion[3] or corners[3] <= diffusion[1]:
-            contacts.append(corners)
-    return contacts
-
-
-def _union(extents: list[Box]) -> Box:
-    return (min(e[0] for e in extents), min(e[1] for e in extents),
-            max(e[2] for e in extents), max(e[3] for e in extents))
