@@ -115,7 +115,7 @@ brought out as PG.
 
 | figure | value | run |
 |---|---|---|
-| devices extracted | 14 pfet_01v8_lvt, W = 1 µm, L = 8 µm, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item pfet_mirror, commit e91b0e0 |
+| devices extracted | 14 pfet_01v8_lvt, W = 1 µm, L = 8 µm, matching the schematic | `make signoff`, lvs item pfet_mirror, commit e91b0e0 |
 | pitch | 1.64 µm, set by licon.9 + psdm.5a (0.235 µm) from a gate contact to the next diffusion; 1.825 µm to each dummy | `tests/test_pfet_mirror.py`, commit e91b0e0 |
 | area | 256.67 µm² (23.5 x 10.9 µm) | same sign-off run, figure pfet_mirror.area_um2 |
 | wiring capacitance, all nets | 48.4 fF, of which 14.5 fF is PG to VDD | same run, figure pfet_mirror.wiring_fF, and `signoff extract` of the cell |
@@ -143,11 +143,11 @@ in li1, so the tile uses no metal above met1.
 
 | figure | value | run |
 |---|---|---|
-| devices extracted | 4, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item dem_switch, commit e91b0e0 |
+| devices extracted | 4, matching the schematic | `make signoff`, lvs item dem_switch, commit e91b0e0 |
 | tile | 2.49 x 6.90 µm, so six tiles take 14.94 µm | `tests/test_dem_switch.py`, commit e91b0e0 |
 | area | 17.18 µm² | same sign-off run, figure dem_switch.area_um2 |
 | wiring capacitance, all nets | 5.56 fF | same run, figure dem_switch.wiring_fF |
-| DRC, LVS, extraction | clean, and clean as a scratch row of six in DRC and LVS | same sign-off run; the row was checked once with a scratch configuration that is not kept |
+| DRC, LVS, extraction | clean, and clean as the row of six inside the front end's top cell | same sign-off run, items dem_switch and frontend |
 
 ## bias_amp
 
@@ -170,9 +170,9 @@ and the wiring uses li1 and met1 only.
 
 | figure | value | run |
 |---|---|---|
-| devices extracted | 18 after the four shorted dummies are dropped, matching the schematic | `signoff run signoff/frontend.toml --only drc,lvs,pex`, lvs item bias_amp, commit e91b0e0 |
-| XRZ | six segments of l = 12 µm, 72.0 µm in all | `signoff extract` of the cell, commit e91b0e0 |
-| input pair centroids | both on the quad's centre; drawn with the rows swapped, 2.29 µm apart | `tests/test_bias_amp.py`, commit e91b0e0 |
+| devices extracted | 18 after the four shorted dummies are dropped, matching the schematic | `make signoff`, lvs item bias_amp, commit e91b0e0 |
+| XRZ | six segments of l = 12 µm, 72.0 µm in all | `signoff extract signoff/frontend.toml bias_amp`, commit 25d2006 |
+| input pair centroids | both on the quad's centre; drawn with the rows swapped, each 2.29 µm off it | `tests/test_bias_amp.py`, commit e91b0e0 |
 | area | 1195.4 µm² (40.35 x 29.63 µm) | same sign-off run, figure bias_amp.area_um2 |
 | wiring capacitance, all nets | 174.7 fF | same run, figure bias_amp.wiring_fF |
 | DRC, LVS, extraction | clean | same sign-off run |
@@ -217,7 +217,7 @@ capm and metal 4 only, because in the front end it lies over the heater's metal 
 
 | figure | value | run |
 |---|---|---|
-| devices extracted | one capacitor of 800 µm² (eight units merged), matching the schematic | `signoff run signoff/frontend.toml`, lvs item mim_array, commit e91b0e0 |
+| devices extracted | one capacitor of 800 µm² (eight units merged), matching the schematic | `make signoff`, lvs item mim_array, commit e91b0e0 |
 | capacitance at tt, hand value | 1660.8 fF, from 8 x (2.00 fF/µm² x 100 µm² + 0.19 fF/µm x 40 µm) | `tests/test_mim_array.py`, commit e91b0e0 |
 | capacitance at tt, extracted | 1750.1 fF, of which 101.5 fF is wiring and plate-edge capacitance between TOP and BOT | ngspice AC run at 1 MHz on the extracted cell, scratch deck not kept |
 | area | 3142.4 µm² (71.16 x 44.16 µm) | same sign-off run, figure mim_array.area_um2 |
@@ -253,7 +253,8 @@ not flow between a port and its emitter.
 
 ### Area
 
-The area row judges the top cell's outline, which is the heater's.
+The area row judges the top cell's outline, which is the heater's. Each area below is the
+figure CELL.area_um2 of `make signoff` at commit e91b0e0.
 
 | part | area | where it lies |
 |---|---|---|
@@ -307,13 +308,14 @@ res_xhigh_po, so Rb is flat over temperature in these runs and the simulated cur
 | ss | 767.950 mV | 639.639 mV | 441.334 mV | 32.719 mV | 42.129 mV | 55.972 mV |
 | ff | 767.077 mV | 638.780 mV | 440.858 mV | 32.672 mV | 42.101 mV | 55.975 mV |
 
-Both are the DEM averages of the sweep bench on the extracted front end. The 27 °C column
+Both are the DEM averages of the sweep bench on the extracted front end (`make signoff`
+at commit 582aa53, read by `make figures`). The 27 °C column
 is interpolated between the sweep's 25 and 30 °C points, so VBE there differs from the dem
 bench's own 27 °C run by a few µV.
 
 ### DEM states
 
-Without mismatch the six DEM states give the same ΔVBE, 42.113 mV at tt, 42.129 mV at ss
+In the dem bench of the same run, without mismatch the six DEM states give the same ΔVBE, 42.113 mV at tt, 42.129 mV at ss
 and 42.101 mV at ff, with VBE of 639.256, 639.643 and 638.784 mV. Under mismatch each
 state departs by up to several hundred µV and the DEM average cancels it. Over the 40
 mismatch samples at tt, 27 °C the average is 42.1161 mV with σ/mean 6.48e-5, so 3σ is
@@ -345,7 +347,7 @@ flat Rb (design review, LY-4).
 
 | figure | value | run |
 |---|---|---|
-| DRC, LVS, extraction of the top cell | clean, every port matched | `signoff run signoff/frontend.toml`, commit e91b0e0 |
+| DRC, LVS, extraction of the top cell | clean, every port matched | `make signoff`, commit e91b0e0 |
 | wiring capacitance, all nets | 1324.9 fF, of which the heater's own is 325.1 fF | same run, figure frontend.wiring_fF |
 
 ## heater
