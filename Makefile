@@ -5,7 +5,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := frontend sram
 RUNS    ?= 300
 
-.PHONY: all gds signoff test check-ring floorplan figures bench mc mirror-mc loop stb gradient opamp-dc rb-tc clean
+.PHONY: all gds signoff test check-ring floorplan figures bench heater-field mc mirror-mc loop stb gradient opamp-dc rb-tc clean
 all: gds
 
 $(VENV)/installed: pyproject.toml
@@ -49,6 +49,11 @@ test: $(VENV)/installed
 
 bench: $(VENV)/installed
 	$(PYTHON) -m intratherm.bench
+
+# Silicon resistance of the drawn heater by a field solve of its metal 2, about 6 GB and
+# two minutes on the finest grid
+heater-field: gds
+	$(PYTHON) -m intratherm.analysis.field build/gds/heater.gds
 
 # Characterisation on the schematic
 mc: $(VENV)/installed

@@ -17,9 +17,9 @@ from .primitives.resistor import rb_segments
 from .primitives.switch import dem_switch
 from .tech import Layer, on_grid
 
-# Floorplan in the heater's coordinates. The heated zone is the square of side ZONE about
-# the origin, and the heater's metal-2 band surrounds it.
-ZONE_EDGE = ZONE / 2
+# Floorplan in the heater's coordinates. The heated zone is the box ZONE, and the heater's
+# metal-2 band surrounds it.
+ZONE_WEST, ZONE_SOUTH, ZONE_EAST, ZONE_NORTH = ZONE
 ARRAY_AT = (-6.7, 0.0)          # PNP array and the Rb segments around it
 BIAS_PNP_AT = (13.6, 0.0)
 AMP_AT = (-49.6, -47.0)         # turned upside down, inputs west, loop ports east
@@ -171,10 +171,10 @@ def _route_controls(top: gdstk.Cell, tiles: dict[int, Instance]) -> None:
     for k, unit in enumerate(ROW_UNITS):
         pin = tiles[unit].pin("D")
         x = centre(pin)[0]
-        riser = on_grid(-ZONE_EDGE + 0.6)
+        riser = on_grid(ZONE_SOUTH + 0.6)
         level = on_grid(riser + 0.5 + (5 - k) * 0.5)
-        exit_x = on_grid(ZONE_EDGE - 0.9)
-        lane = on_grid(ZONE_EDGE + 2.0 + (5 - k) * 0.6)
+        exit_x = on_grid(ZONE_EAST - 0.9)
+        lane = on_grid(ZONE_EAST + 2.0 + (5 - k) * 0.6)
         wire(top, tech.MET1, [(x, pin[1] + 0.1), (x, riser)])
         stack(top, tech.MET1, tech.MET2, x, riser)
         wire(top, tech.MET2, [(x, riser), (x, level), (exit_x, level)])
@@ -223,7 +223,7 @@ def _route_bias_core(top: gdstk.Cell, amp: Instance, mirror: Instance, rb: Insta
                      pair: Instance) -> None:
     """E1 to INA and LA over met4, RT to INB and LB over met3, E8 to RB over met2."""
     west = amp.pin("INA")[0]
-    zone_west = on_grid(-ZONE_EDGE + 0.7)
+    zone_west = on_grid(ZONE_WEST + 0.7)
 
     # Run INA and INB up the op-amp's west side into the zone
     ina_y, inb_y = -14.0, -17.0
@@ -239,7 +239,7 @@ def _route_bias_core(top: gdstk.Cell, amp: Instance, mirror: Instance, rb: Insta
     stack(top, tech.MET2, tech.MET4, e1_x, e1_y)
     la = mirror.pin("LA")
     la_x = centre(la)[0]
-    la_top = on_grid(-ZONE_EDGE + 0.8)
+    la_top = on_grid(ZONE_SOUTH + 0.8)
     wire(top, tech.MET4, [(e1_x, e1_y), (e1_x, ina_y), (zone_west, ina_y)])
     stack(top, tech.MET1, tech.MET4, zone_west, ina_y)
     wire(top, tech.MET4, [(la_x, ina_y), (la_x, la_top)])
@@ -269,8 +269,8 @@ def _route_bias_core(top: gdstk.Cell, amp: Instance, mirror: Instance, rb: Insta
     # Carry E8 from the pair's loop north around the array to RB over met2
     e8_x, e8_y = pair.point("E8")
     rb_pad = rb.pin("RB")
-    north = on_grid(ZONE_EDGE - 2.5)
-    lane = on_grid(-ZONE_EDGE + 1.0)
+    north = on_grid(ZONE_NORTH - 2.5)
+    lane = on_grid(ZONE_WEST + 1.0)
     rb_x, rb_y = centre(rb_pad)
     stack(top, tech.MET1, tech.MET2, e8_x, e8_y)
     stack(top, tech.MET1, tech.MET2, rb_x, rb_y)
@@ -331,8 +331,8 @@ def _route_supplies(top: gdstk.Cell, amp: Instance, mirror: Instance,
     wire(top, tech.MET1, [(row_vss[0] + 0.2, centre(row_vss)[1]), (stub, centre(row_vss)[1]),
                           (stub, VSS_LEVEL)])
     wire(top, tech.MET1, [(amp_vss[2] - 0.2, centre(amp_vss)[1]),
-                          (on_grid(-ZONE_EDGE - 0.2), centre(amp_vss)[1]),
-                          (on_grid(-ZONE_EDGE - 0.2), VSS_LEVEL), (stub, VSS_LEVEL)])
+                          (on_grid(ZONE_WEST - 0.2), centre(amp_vss)[1]),
+                          (on_grid(ZONE_WEST - 0.2), VSS_LEVEL), (stub, VSS_LEVEL)])
     wire(top, tech.MET1, [(stub, VSS_LEVEL), (stub, -ARRAY_RING_SOUTH)])
     stack(top, tech.LI, tech.MET1, stub, -ARRAY_RING_SOUTH)
 

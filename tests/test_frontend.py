@@ -12,8 +12,7 @@ from tests.test_pnp import DBU_PER_UM, assert_ports_on_metal, configured
 
 PORT_METAL = {"VDD": tech.MET1, "VSS": tech.MET1, "EA": tech.MET2, "EB": tech.MET3,
               "H1": tech.MET2, "H2": tech.MET2, **{f"D{k}": tech.MET1 for k in range(6)}}
-ZONE_BOX = kdb.Box(*(round(value * DBU_PER_UM) for value in (-ZONE / 2, -ZONE / 2, ZONE / 2,
-                                                              ZONE / 2)))
+ZONE_BOX = kdb.Box(*(round(value * DBU_PER_UM) for value in ZONE))
 
 
 @pytest.fixture(scope="module")

@@ -14,7 +14,6 @@ from ..tech import Layer, is_on_grid, on_grid
 DEVICE = "sky130_fd_pr__res_generic_m2"
 
 
-
 @dataclass(frozen=True)
 class Card:
     """res_generic_m2 at one resistor corner: sheet resistance and the loss of each edge."""
@@ -34,9 +33,15 @@ CARD = {
     "ff": Card(0.105, 0.007),
 }
 
-# Resistance row, held at every corner
+# Resistance row, held at every corner at room temperature
 ROW_OHM = (13.6, 20.4)
-TARGET_OHM = 16.85
+ROOM = 27.0
+
+# The card's temperature coefficients about its tref. ngspice reads no tref and takes the
+# card's value at 27 C; read literally, silicon at 27 C lies 0.95 % lower.
+TC1 = 3.161e-3
+TC2 = -7.272e-7
+TREF = 30.0
 
 # Pulse rating
 PULSE_CURRENT = 0.2             # A, for at most 0.5 s
@@ -44,25 +49,30 @@ PULSE_POWER = 0.68              # W, the pulse in about 17 ohm
 MAX_POWER_DENSITY = 41e-6       # W/um2, the paper's heater
 MIN_METAL_AREA = PULSE_POWER / MAX_POWER_DENSITY
 
-# The least zone that holds the default strip in four loops and the outer row
-ZONE = 40.64
 WIDTH = 11.1
-LOOPS = 4
+
+# Heated zone (west, south, east, north) in the front end's coordinates. The west, south
+# and north edges are the contents' own; the east edge is set so that the extraction at ss
+# and the silicon estimate at ff, with the card's tref read literally, lie equally far
+# inside the row.
+ZONE = (-20.32, -20.32, 25.645, 20.32)
+
+# Rows of the band on the west, north and east; the south holds one more for a lead
+ROWS = 4
 
 # Plain metal 2 at each end, outside the marker: Magic's terminals, which carry the ports
 PAD = 1.0
 
+# Silicon value of a bend in squares, where Magic counts the centre line: a right-angle
+# corner square, and a U-turn of two corner squares across the slot. Both come from the
+# field solve of intratherm.analysis.field.
+CORNER_SQUARES = 0.559
+U_TURN_SQUARES = 0.995
 
-def tt_window(width: float) -> tuple[float, float]:
-    """tt resistances that keep both ss and ff inside the row at this width."""
-    unit = CARD["tt"].resistance(1, width)
-    return (ROW_OHM[0] * unit / CARD["ff"].resistance(1, width),
-            ROW_OHM[1] * unit / CARD["ss"].resistance(1, width))
 
-
-def target_squares(width: float = WIDTH, resistance: float = TARGET_OHM) -> float:
-    """Squares, as Magic counts them, that give `resistance` at tt."""
-    return resistance / CARD["tt"].resistance(1, width)
+def tref_factor(temp: float = ROOM) -> float:
+    """Resistance at `temp` against the card's value, with its tref read literally."""
+    return 1 + TC1 * (temp - TREF) + TC2 * (temp - TREF) ** 2
 
 
 def heat_flux(width: float) -> float:
@@ -77,9 +87,10 @@ def least_width() -> float:
     return round(math.ceil(exact / tech.GRID - 1e-9) * tech.GRID, 6)
 
 
+
 @dataclass(frozen=True)
 class Plan:
-    """Centre line of the strip from H1 to H2, with the figures that Magic and DR-2 see."""
+    """Centre line of the strip from H1 to H2, with the figures that Magic and the field see."""
 
     points: list[tuple[float, float]]
     width: float
@@ -95,25 +106,60 @@ class Plan:
         return self.length / self.width
 
     @property
+    def bends(self) -> int:
+        """Right-angle bends, not counting the two of the U-turn."""
+        return len(self.points) - 2 - 2 * self.u_turns
+
+    @property
+    def u_turns(self) -> int:
+        """Pairs of bends that reverse the strip across a run shorter than two widths."""
+        runs = list(zip(self.points, self.points[1:]))
+        return sum(1 for (a, b), (c, d), (e, f) in zip(runs, runs[1:], runs[2:])
+                   if _direction(a, b) == tuple(-v for v in _direction(e, f))
+                   and math.dist(c, d) < 2 * self.width)
+
+    @property
+    def silicon_squares(self) -> float:
+        """Squares that the strip carries current like, from the field value of each bend."""
+        join = tech.MET2_WIDE_SPACE / self.width
+        return (self.squares - self.bends * (1 - CORNER_SQUARES)
+                - self.u_turns * (2 + join - U_TURN_SQUARES))
+
+    def readings(self) -> dict[str, float]:
+        return readings(self.squares, self.silicon_squares, self.width)
+
+    @property
     def outer_area(self) -> float:
         x0, y0, x1, y1 = self.outer
         return (x1 - x0) * (y1 - y0)
 
 
-def plan(zone: float = ZONE, width: float = WIDTH, squares: float | None = None) -> Plan:
+def readings(squares: float, silicon_squares: float, width: float) -> dict[str, float]:
+    """Resistance at room temperature by each reading that the row must hold.
+
+    The extraction is what ngspice gives for Magic's count. Silicon is the field estimate,
+    once at the card's value and once with the card's tref read literally.
+    """
+    values = {}
+    for corner in ("tt", "ss", "ff"):
+        card = CARD[corner]
+        values[f"extracted_{corner}"] = card.resistance(squares, width)
+        silicon = card.resistance(silicon_squares, width)
+        values[f"silicon_{corner}"] = silicon
+        values[f"silicon_{corner}_tref"] = silicon * tref_factor()
+    return values
+
+
+def plan(zone: Box = ZONE, width: float = WIDTH, squares: float | None = None) -> Plan:
     """Check the parameters and lay out the centre line, without drawing.
 
-    Four loops close around the zone and turn back at jogs in the middle of the south
-    side. A lead rises from H1 through the jogs to the inner loop, and the outer loop
-    leaves beside it for H2. Both ends then run along one more row under the south side,
-    away from each other, for as long as the squares ask.
+    The strip is a double spiral. It rises from H1 on the west, turns twice inwards around
+    the zone, comes back out beside itself through one U-turn on the south side, and leaves
+    along a fifth row under the south side for H2. The fifth row runs to the east edge, or
+    for as long as `squares`, counted as Magic counts them, ask.
     """
-    zone = _length_parameter("zone", zone)
+    zone = _zone_parameter(zone)
     width = _length_parameter("width", width)
-    if not is_on_grid(zone / 2):
-        raise ValueError(f"zone {zone} um must be a multiple of {2 * tech.GRID} um, so that "
-                         "its edges fall on the manufacturing grid")
-    squares = target_squares(width) if squares is None else _positive("squares", squares)
 
     # Check the pulse rating along the strip
     if heat_flux(width) > MAX_POWER_DENSITY * (1 + 1e-9):
@@ -121,39 +167,58 @@ def plan(zone: float = ZONE, width: float = WIDTH, squares: float | None = None)
                          f"{PULSE_CURRENT} A, above {MAX_POWER_DENSITY * 1e6:.0f} W/mm2: make "
                          f"it at least {least_width()} um wide")
 
-    # Check the resistance window at tt
-    resistance = CARD["tt"].resistance(squares, width)
-    low, high = tt_window(width)
-    if not low <= resistance <= high:
-        raise ValueError(f"{squares:.2f} squares of {width} um give {resistance:.2f} ohm at tt, "
-                         f"outside {low:.2f} to {high:.2f} ohm, the window that keeps ss and "
-                         f"ff inside {ROW_OHM[0]} to {ROW_OHM[1]} ohm")
+    # Fit the strip with the fifth row running to the east edge
+    full = _centre_line(zone, width)
+    outer = _outline(zone, width)
+    east_edge = full[-1][0]
+    least = on_grid(full[-2][0] + 1.5 * width + PAD)
+    longest = Plan(full, width, outer)
+    squares = longest.squares if squares is None else _positive("squares", squares)
 
-    # Fit the rows around the zone
-    pitch = width + tech.MET2_WIDE_SPACE
-    inner = [zone / 2 + k * pitch for k in range(LOOPS + 1)]
-    edge = inner[LOOPS - 1] + width
-    bottom = inner[LOOPS] + width
-    least = _least_reach(width)
-    trial = _centre_line(inner, width, least)
-    reach = on_grid(least + (squares * width + 2 * PAD - _length(trial)) / 2)
+    # Check every reading against the row; the bends and so the silicon loss are fixed
+    low, high = ROW_OHM
+    loss = longest.squares - longest.silicon_squares
+    for name, resistance in readings(squares, squares - loss, width).items():
+        if not low <= resistance <= high:
+            raise ValueError(f"{squares:.4f} squares of {width} um give {resistance:.5f} ohm "
+                             f"{name.replace('_', ' ')}, outside {low} to {high} ohm")
 
-    # Check that the loops and the outer row hold the squares. Each um added to the zone
-    # lengthens the loops by 4 LOOPS um and lets the outer row hold 1 um more.
-    step = 2 * tech.GRID
-    if reach > edge:
-        short = 2 * (reach - edge)
-        larger = math.ceil((zone + short / (4 * LOOPS + 1)) / step - 1e-9) * step
-        raise ValueError(f"zone {zone} um is too small for the strip: {squares:.2f} squares of "
-                         f"{width} um need {short:.2f} um more than {LOOPS} loops and the "
-                         f"outer row hold, so make the zone at least {larger:.2f} um")
-    if reach < least:
-        over = 2 * (least - reach)
-        smaller = math.floor((zone - over / (4 * LOOPS)) / step + 1e-9) * step
-        raise ValueError(f"zone {zone} um is too large for the strip: {LOOPS} loops around it "
-                         f"take {over:.2f} um more than {squares:.2f} squares of {width} um, "
-                         f"so make the zone at most {smaller:.2f} um")
-    return Plan(_centre_line(inner, width, reach), width, (-edge, -bottom, edge, edge))
+    # Shorten the fifth row to the squares
+    if squares == longest.squares:
+        points = full
+    else:
+        reach = on_grid(east_edge - (_length(full) - 2 * PAD - squares * width))
+
+        # Check that the rows hold the squares. A um more of zone to the east lengthens
+        # nine rows, eight of them with the fifth row's reach fixed.
+        step = tech.GRID
+        if reach > east_edge:
+            larger = math.ceil((zone[2] + (reach - east_edge) / (2 * ROWS + 1)) / step
+                               - 1e-9) * step
+            raise ValueError(f"zone {zone} is too small for the strip: {squares:.4f} squares "
+                             f"of {width} um need {reach - east_edge:.3f} um more than the rows "
+                             f"hold, so move its east edge to at least {larger:.3f} um")
+        if reach < least:
+            smaller = math.floor((zone[2] - (least - reach) / (2 * ROWS)) / step + 1e-9) * step
+            raise ValueError(f"zone {zone} is too large for the strip: the rows take "
+                             f"{least - reach:.3f} um more than {squares:.4f} squares of "
+                             f"{width} um, so move its east edge to at most {smaller:.3f} um")
+        points = full[:-1] + [(reach, full[-1][1])]
+    return Plan(points, width, outer)
+
+
+def _zone_parameter(zone: object) -> Box:
+    if not isinstance(zone, tuple) or len(zone) != 4:
+        raise ValueError(f"zone must be (west, south, east, north) in um, got {zone!r}")
+    for value in zone:
+        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+            raise ValueError(f"zone edges must be finite numbers, got {zone!r}")
+        if not is_on_grid(value):
+            raise ValueError(f"zone edge {value} um is off the {tech.GRID} um manufacturing grid")
+    west, south, east, north = (float(value) for value in zone)
+    if not (east > west and north > south):
+        raise ValueError(f"zone {zone} is empty: west must lie below east, south below north")
+    return (west, south, east, north)
 
 
 def _length_parameter(name: str, value: object) -> float:
@@ -164,42 +229,58 @@ def _length_parameter(name: str, value: object) -> float:
 
 
 def _positive(name: str, value: object) -> float:
-    if isinstance(value, bool) or not isinstance(value, Real) or not value > 0:
-        raise ValueError(f"{name} must be a positive number, got {value!r}")
+    if (isinstance(value, bool) or not isinstance(value, Real) or not value > 0
+            or not math.isfinite(value)):
+        raise ValueError(f"{name} must be a positive finite number, got {value!r}")
     return float(value)
 
 
-def _least_reach(width: float) -> float:
-    """Shortest end row: one square of body past the east jogs, then the pad."""
-    return on_grid(3 * width + tech.MET2_WIDE_SPACE + PAD)
+def _rows(zone: Box, width: float) -> tuple[list[float], list[float], list[float], list[float]]:
+    """Centre lines of the rows on each side, inner row first; the south has one more.
 
-
-def _centre_line(inner: list[float], width: float, reach: float) -> list[tuple[float, float]]:
-    """Corner points from H1 to H2. `inner` holds each row's inner half-side, outer row last."""
+    The west rows stand one slot off the zone. The U-turn's slot, beside the inner west
+    row, then opens outside the zone rather than into it.
+    """
+    west, south, east, north = zone
+    space = tech.MET2_WIDE_SPACE
+    pitch = width + space
     half = width / 2
-    rows = [side + half for side in inner]
+    return ([west - space - half - k * pitch for k in range(ROWS)],
+            [south - half - k * pitch for k in range(ROWS + 1)],
+            [east + half + k * pitch for k in range(ROWS)],
+            [north + half + k * pitch for k in range(ROWS)])
 
-    # Centre the lead on the zone's axis, as near as keeps its edges on the grid. Off the
-    # axis, a jog comes within one width of the inner loop's corner, and Magic counts
-    # squares short where two corner squares overlap.
-    lead = half - on_grid(half)
-    east = lead + width + tech.MET2_WIDE_SPACE
-    west = lead - width - tech.MET2_WIDE_SPACE
 
-    # Rise from H1 to the inner loop
-    points = [(reach, -rows[-1]), (lead, -rows[-1]), (lead, -rows[0])]
+def _outline(zone: Box, width: float) -> Box:
+    w, s, e, n = _rows(zone, width)
+    half = width / 2
+    return (w[-1] - half, s[-1] - half, e[-1] + half, n[-1] + half)
 
-    # Run each loop, clockwise from the lead or a west jog, anticlockwise from an east jog
-    for k, c in enumerate(rows[:-1]):
-        if k % 2 == 0:
-            start = [] if k == 0 else [(west, -c)]
-            points += start + [(-c, -c), (-c, c), (c, c), (c, -c), (east, -c)]
-        else:
-            points += [(east, -c), (c, -c), (c, c), (-c, c), (-c, -c), (west, -c)]
 
-    # Leave beside the lead for H2
-    points += [(west, -rows[-1]), (-reach, -rows[-1])]
+def _centre_line(zone: Box, width: float) -> list[tuple[float, float]]:
+    """Corner points from H1 to H2, the fifth row running to the east edge."""
+    w, s, e, n = _rows(zone, width)
+    _, bottom, east_edge, _ = _outline(zone, width)
+
+    # Place the U-turn one pitch east of the inner west row, which runs down past it
+    turn = w[0] + width + tech.MET2_WIDE_SPACE
+
+    # Wind in along the outer strand, clockwise, stepping in at the south-west
+    points = [(w[3], bottom), (w[3], n[3]), (e[3], n[3]), (e[3], s[3]), (w[1], s[3]),
+              (w[1], n[1]), (e[1], n[1]), (e[1], s[1]), (turn, s[1])]
+
+    # Turn back across the slot and wind out along the inner strand
+    points += [(turn, s[0]), (e[0], s[0]), (e[0], n[0]), (w[0], n[0]), (w[0], s[2]),
+               (e[2], s[2]), (e[2], n[2]), (w[2], n[2]), (w[2], s[4])]
+
+    # Leave along the fifth row
+    points.append((east_edge, s[4]))
     return points
+
+
+def _direction(a: tuple[float, float], b: tuple[float, float]) -> tuple[int, int]:
+    return (int(math.copysign(1, b[0] - a[0])) if b[0] != a[0] else 0,
+            int(math.copysign(1, b[1] - a[1])) if b[1] != a[1] else 0)
 
 
 def _length(points: list[tuple[float, float]]) -> float:
@@ -221,12 +302,8 @@ def _run(cell: gdstk.Cell, layer: Layer, a: tuple[float, float], b: tuple[float,
         box(cell, layer, (x0 - half, ys[0], x0 + half, ys[1]))
 
 
-def heater(zone: float = ZONE, width: float = WIDTH, squares: float | None = None) -> gdstk.Cell:
-    """res_generic_m2 strip around a clear square zone of side `zone`, ports H1 and H2.
-
-    The zone is centred on the origin. By default the strip takes the squares that give
-    16.85 ohm at tt.
-    """
+def heater(zone: Box = ZONE, width: float = WIDTH, squares: float | None = None) -> gdstk.Cell:
+    """res_generic_m2 strip around a clear zone, ports H1 and H2."""
     layout = plan(zone, width, squares)
     cell = gdstk.Cell("heater")
     half = width / 2
@@ -244,6 +321,6 @@ def heater(zone: float = ZONE, width: float = WIDTH, squares: float | None = Non
 
     # Label the ports on the pads
     (x1, y1), (x2, y2) = layout.points[0], layout.points[-1]
-    label(cell, tech.MET2, "H1", x1 - PAD / 2, y1)
-    label(cell, tech.MET2, "H2", x2 + PAD / 2, y2)
+    label(cell, tech.MET2, "H1", x1, y1 + PAD / 2)
+    label(cell, tech.MET2, "H2", x2 - PAD / 2, y2)
     return cell
