@@ -225,11 +225,11 @@ def draw_three_pads(path: Path) -> None:
 
 
 @pytest.mark.parametrize("draw, message", [
-    (draw_missing, "no such file"),
+    (draw_missing, "GDS file not found"),
     (draw_no_metal, f"nothing on {tech.MET2.name} "),
     (draw_no_marker, f"nothing on {tech.MET2_RESISTOR.name} "),
     (draw_marker_off_metal, "covers no metal"),
-    (draw_garbled, "cannot read"),
+    (draw_garbled, "is not a GDS file"),
     (draw_open, "2 separate pieces"),
     (draw_one_pad, "meets 1 pads"),
     (draw_three_pads, "meets 3 pads"),

@@ -14,6 +14,7 @@ import scipy.sparse.csgraph as csgraph
 import scipy.sparse.linalg as linalg
 
 from .. import tech
+from ..gds import read_gds
 from ..primitives import heater as heater_cell
 
 STEPS = (0.25, 0.125, 0.0625)   # um, coarsest first
@@ -94,13 +95,7 @@ class Result:
 def read_strip(path: str | Path) -> Strip:
     """Metal 2 and the resistor marker of the top cell of a GDS file, as a strip."""
     path = Path(path)
-    if not path.is_file():
-        raise FieldError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as problem:
-        raise FieldError(f"{path}: cannot read: {problem}") from None
+    layout = read_gds(path, FieldError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise FieldError(f"{path}: {len(tops)} top cells, expected one")
@@ -307,18 +302,19 @@ def solve(strip: Strip, step: float) -> Solution:
     # Number the nodes
     keys = _keys(triangles[..., 0], triangles[..., 1]).ravel()
     unique, inverse = np.unique(keys, return_inverse=True)
-    tris = inverse.reshape(-1, 3)
+    triangle_nodes = inverse.reshape(-1, 3)
     count = len(unique)
     del keys, inverse
 
     # Assemble the stiffness matrix, lengths in um
-    tri_matrices, tri_area, tri_gradient = _p1_stiffness(triangles / scale)
+    matrices, areas, gradients = _p1_stiffness(triangles / scale)
     del triangles
-    matrix = sparse.csr_matrix((tri_matrices.ravel(),
-                                (np.repeat(tris, 3, axis=1).ravel(), np.tile(tris, (1, 3)).ravel())),
+    rows_of = np.repeat(triangle_nodes, 3, axis=1).ravel()
+    columns_of = np.tile(triangle_nodes, (1, 3)).ravel()
+    matrix = sparse.csr_matrix((matrices.ravel(), (rows_of, columns_of)),
                                shape=(count, count))
     matrix.eliminate_zeros()
-    del tri_matrices
+    del matrices, rows_of, columns_of
 
     # Fix the terminals
     node_x = unique // SPAN - OFFSET
@@ -349,11 +345,11 @@ def solve(strip: Strip, step: float) -> Solution:
         raise FieldError(f"the solve gave a conductance of {conductance}")
 
     # Take the field in each element
-    tri_u = potential[tris]
-    field = np.hypot(np.sum(tri_gradient[:, 0] * tri_u, axis=1),
-                     np.sum(tri_gradient[:, 1] * tri_u, axis=1))
+    corner_potential = potential[triangle_nodes]
+    field = np.hypot(np.sum(gradients[:, 0] * corner_potential, axis=1),
+                     np.sum(gradients[:, 1] * corner_potential, axis=1))
     return Solution(step=step, squares=1 / conductance, nodes=count, field=field,
-                    areas=tri_area)
+                    areas=areas)
 
 
 def _on_edges(x: np.ndarray, y: np.ndarray, edges: list[kdb.Edge]) -> np.ndarray:

@@ -9,10 +9,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from intratherm.gds import read_gds
 from intratherm.tech import PNPID, PSDM, TAP, Layer
-
-# A GDSII stream opens with its HEADER record: length 6, record type 0x00, 2-byte integer.
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 EXIT_PASS, EXIT_FAIL, EXIT_ERROR = 0, 1, 2
 
@@ -39,7 +37,7 @@ def check_ring(gds_path: str | Path, cell_name: str | None = None) -> RingResult
     must hold every unit. Each unit must also sit in a hole of its own, so that a gap in a
     collector strip between two units fails like a gap in the outer ring.
     """
-    layout = _read_gds(Path(gds_path))
+    layout = read_gds(Path(gds_path), RingCheckError)
     cell = _cell_to_check(layout, cell_name)
     tap, psdm, markers = (_flat_region(layout, cell, layer) for layer in (TAP, PSDM, PNPID))
 
@@ -110,24 +108,6 @@ def _centres(layout: kdb.Layout, units: list[kdb.Polygon]) -> str:
 
 def _named(layer: Layer) -> str:
     return f"{layer.name} ({layer.layer}/{layer.datatype})"
-
-
-def _read_gds(path: Path) -> kdb.Layout:
-    if not path.is_file():
-        raise RingCheckError(f"GDS file not found: {path}")
-
-    # Refuse other formats, which KLayout would read as well
-    with path.open("rb") as stream:
-        header = stream.read(len(GDS_HEADER))
-    if header != GDS_HEADER:
-        raise RingCheckError(f"{path} is not a GDS file: it does not open with a GDSII HEADER record")
-
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingCheckError(f"{path} could not be read as GDS: {error}") from error
-    return layout
 
 
 def _cell_to_check(layout: kdb.Layout, cell_name: str | None) -> kdb.Cell:
