@@ -27,22 +27,20 @@ Review of the plan
        20.4 Ω limit (ngspice 45, run by the review of the plan). ngspice ignores
        ``tref = 30`` and narrows metal 2 by ``dw``.
      - moderate
-     - The heater aims at 16.85 Ω at tt, with squares counted as Magic counts them
-       (135.41 squares, each bend one square). The extracted heater gives 16.850, 19.476
-       and 14.236 Ω at tt, ss and ff. On silicon a bend carries current like about 0.56
-       squares, so the strip may read about 8 % low, 13.0 Ω at ff. That is not fixed and
-       no row can see it.
+     - The heater was sized for 16.85 Ω at tt on Magic's count of squares, each bend one
+       square. That count is 8.9 % above what the metal carries, and the heater missed
+       the row on silicon at ff. LR-1 below redraws it and holds the silicon value too.
      - Row ``heater_resistance`` on the extracted heater at every corner, and
        ``tests/test_heater.py``, which holds the hand value rsh x squares x w / (w − 2 dw)
-       against the bench within 2 % (commit fe2c6d3).
+       against the bench within 2 %.
    * - DR-2
      - A 2 to 4 µm heater band at 0.2 A carries 38 to 70 mA/µm and runs hundreds of
        kelvin above the silicon.
      - serious
-     - The heater is 11.1 µm wide with 16 706 µm² of metal 2, so 0.674 W at tt makes
-       40.3 W/mm², under the paper's 41 W/mm². The wire runs about 58 K above the
-       silicon during a pulse, and the pulses' duty cycle must stay under about 11 % for
-       the metal's current rating.
+     - The heater is 11.1 µm wide with 17 268 µm² of metal 2, so the 0.659 W that the
+       drawn metal takes at tt makes 38.1 W/mm², under the paper's 41 W/mm². The wire runs
+       about 55 K above the silicon during a pulse, and the pulses' duty cycle must stay
+       under about 11 % for the metal's current rating.
      - ``tests/test_heater.py`` reads the drawn metal area and width back from the GDS.
        The thermal estimate is in the datasheet.
    * - DR-3
@@ -312,6 +310,44 @@ Found while drawing the layouts
        supply current keeps its margin (11.5 µA against 25 µA), and the plan's
        linearity estimate allows 0.25 % at 1 µA.
      - ``make rb-tc`` (commit 582aa53, datasheet).
+
+Review of release 1
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 29 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - LR-1
+     - A field solve of the heater as drawn at ada4d1f (Laplace's equation on its metal 2
+       between the marker's edges, grids of 0.25, 0.125 and 0.0625 µm, extrapolated)
+       gives 123.39 squares where Magic extracts 135.41. Magic counts each of the 18
+       bends as one square and each of the 4 U-turn jogs as two, where the metal carries
+       about 0.56 and 0.97. On silicon at 27 °C the heater reads 15.36, 17.75 and 12.97 Ω
+       at tt, ss and ff, so ff lies 0.63 Ω under the row's 13.6 Ω while the row passed on
+       Magic's count.
+     - serious
+     - The field solve is now the project's own analysis, and the heater is redrawn as a
+       double spiral of 15 sharp bends and one U-turn. The zone's east edge moves out to
+       25.645 µm to hold the length, and the west rows stand one slot off the zone. The
+       extraction at ss and silicon at ff, with the card's tref = 30 °C read literally,
+       lie 1.32 % inside the row, and silicon at the card's value 2.29 %. Corners cut at
+       45° or notched would bring Magic's count nearer the field's, but in a strip of many
+       bends Magic's length then becomes unpredictable, so every corner stays sharp. The
+       area margin falls from 1315 to 517 µm².
+     - ``make heater-field`` and ``tests/test_field.py``. In ``tests/test_heater.py``,
+       ``test_silicon_lies_inside_the_row_at_each_corner`` and
+       ``test_silicon_lies_one_percent_inside_the_row`` solve the built heater, and
+       ``test_field_solve_agrees_with_the_plans_bend_values`` holds the generator's
+       estimate against the solve. The planted fault ``heater_sized_on_magic_count``
+       sizes the strip on Magic's count, which the row passes and the field-solve test
+       must catch. Rows ``heater_resistance`` and ``area`` in ``make signoff`` at commit
+       7c83dd6.
 
 Listed misses
 -------------

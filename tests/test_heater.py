@@ -316,7 +316,7 @@ def test_silicon_lies_inside_the_row_at_each_corner(silicon):
     low, high = heater.ROW_OHM
     for name, value in silicon_readings(silicon).items():
         print(f"{name}: {value:.4f} ohm from {silicon.squares:.4f} squares")
-        assert low <= value <= high, name
+        assert low <= value <= high, f"{name}: {value:.4f} ohm on silicon, outside the row"
 
 
 def test_silicon_lies_one_percent_inside_the_row(silicon):

@@ -47,6 +47,7 @@ and `signoff run` compares the copy with the lock.
 | `make floorplan` | draws the front end's top cell into `doc/floorplan.png` with KLayout |
 | `make figures` | draws the datasheet's plots into `doc/` from the last front-end sign-off run and prints its tables |
 | `make bench` | times the layout build |
+| `make heater-field` | solves the field in the built heater's metal 2 and prints its squares, its resistance at tt, ss and ff, and its current crowding at 0.2 A |
 | `make mc RUNS=300` | the dem bench on 300 mismatch samples (the specification keeps 40) |
 | `make mirror-mc` | the unit sources' mismatch on 40 samples |
 | `make loop` | the bias loop's operating point at every corner, supply and temperature |
@@ -55,7 +56,8 @@ and `signoff run` compares the copy with the lock.
 | `make opamp-dc` | the op-amp's offset, gain and headroom over its input common mode at 1.62 V, −40 °C and 1.98 V, 125 °C |
 | `make rb-tc` | the supply and unit current with Rb's temperature coefficient written in, beside the same runs with the simulator's flat Rb |
 
-The characterisation targets run on the schematic and feed the sizing study.
+The characterisation targets from `make mc` on run on the schematic and feed the sizing
+study. `make heater-field` reads the built layout instead.
 
 ## Cells
 
@@ -64,7 +66,7 @@ The characterisation targets run on the schematic and feed the sizing study.
 | `pnp_array` | schematic, layout | 3 x 3 W3p40L3p40 substrate PNPs with five dummies, shared collector strips and a closed p+ guard ring, clean in DRC, LVS and extraction |
 | `bias_pnp` | schematic, layout | nine W0p68L0p68 PNPs at 1 : 8 in a 3 x 3 with a closed guard ring, clean in DRC, LVS and extraction |
 | `rb_segments` | schematic, layout | four res_xhigh_po_0p69 segments around the PNP array's opening, drawn by Magic's own generator, clean in DRC, LVS and extraction |
-| `heater` | schematic, layout | an 11.1 µm metal-2 strip in four loops around the heated zone, clean in DRC, LVS and extraction |
+| `heater` | schematic, layout | an 11.1 µm metal-2 strip in a double spiral around the heated zone, inside the resistance row both as extracted and by a field solve of the drawn metal, clean in DRC, LVS and extraction |
 | `pfet_mirror` | schematic, layout | fourteen pfet_01v8_lvt sources from Magic's generator in one common-centroid row with dummies at both ends, clean in DRC, LVS and extraction |
 | `dem_switch` | schematic, layout | a steering pair and local inverter as a tile that abuts in a row of six, clean in DRC, LVS and extraction |
 | `bias_amp` | schematic, layout | the bias loop's op-amp with a cross-coupled input quad, start-up and lead-zero resistor, clean in DRC, LVS and extraction |
@@ -94,7 +96,7 @@ fault that is not built yet stands in `signoff/pending`.
 
 | folder | what it holds |
 |---|---|
-| `intratherm/` | the library: layers and rule values, the drawing vocabulary, one generator per cell, the closed guard-ring check, the bench post-processing and the view build |
+| `intratherm/` | the library: layers and rule values, the drawing vocabulary, one generator per cell, the closed guard-ring check, the bench post-processing, the heater's field solve and the view build |
 | `cells/` | one SPICE subcircuit per cell |
 | `magic/` | the Tcl script with which Magic draws each kit device in batch |
 | `benches/` | the ngspice decks that `signoff` runs |

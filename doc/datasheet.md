@@ -225,9 +225,9 @@ capm and metal 4 only, because in the front end it lies over the heater's metal 
 
 ## frontend
 
-The top cell places every block inside the heater's outline. The heated zone, the 40.64 µm
-square inside the heater's inner loop, holds the PNP array with the Rb segments around it
-and the bias pair beside them. The circuits lie under the heater's south and west band,
+The top cell places every block inside the heater's outline. The heated zone, the
+45.965 x 40.64 µm box inside the heater's inner rows, holds the PNP array with the Rb
+segments around it and the bias pair beside them. The circuits lie under the heater's south and west band,
 where the heater owns metal 2, so they are wired in li1 and met1 only. The switch row sits
 just below the zone with its controls rising into it, the mirror below the switch row with
 its drains facing north, and the op-amp to the west, turned upside down so that its loop
@@ -246,7 +246,7 @@ The picture is drawn from the GDS by `make floorplan`.
 | D0 … D5 | met1 | lower edge, east of the supplies |
 | EA | met2 | on the array's EA strap, inside the zone |
 | EB | met3 | on the array's EB strap, inside the zone |
-| H1, H2 | met2 | the heater's pads at the lower corners |
+| H1, H2 | met2 | the heater's pads, H1 on the lower edge at the west corner and H2 on the east edge at the south corner |
 
 Note that the emitter ports sit on the array's straps, so the switch row's current does
 not flow between a port and its emitter.
@@ -254,19 +254,19 @@ not flow between a port and its emitter.
 ### Area
 
 The area row judges the top cell's outline, which is the heater's. Each area below is the
-figure CELL.area_um2 of `make signoff` at commit e91b0e0.
+figure CELL.area_um2 of `make signoff` at commit 7c83dd6.
 
 | part | area | where it lies |
 |---|---|---|
-| heater (outline) | 18 685 µm², 131.12 x 142.50 µm | the whole cell |
+| heater (outline) | 19 483 µm², 136.725 x 142.50 µm | the whole cell |
 | rb_segments, with pnp_array in its opening | 678 µm² (pnp_array 417 µm²) | zone |
 | bias_pnp | 151 µm² | zone |
 | bias_amp | 1195 µm² | under the band |
 | pfet_mirror | 257 µm² | under the band |
 | six dem_switch tiles | 103 µm² | under the band |
 | mim_array | 3142 µm² | over the band |
-| top cell | 18 685 µm² | |
-| margin to the 20 000 µm² row | 1315 µm² (6.6 %) | |
+| top cell | 19 483 µm² | |
+| margin to the 20 000 µm² row | 517 µm² (2.6 %) | |
 
 ### Specification after extraction
 
@@ -285,13 +285,15 @@ and 1.8 V where the row has one.
 | dvbe_value | 41.69 to 42.53 mV | 42.101 mV (ff) | 42.113 mV | 42.129 mV (ss) | 0.40 mV |
 | dvbe_spread | σ/mean at most 5e-4 | | 6.48e-5 (40 samples) | | 4.35e-4 |
 | dvbe_linearity | at most 0.3 % | 0.103 % (ss) | 0.127 % | 0.155 % (ff) | 0.145 points |
-| heater_resistance | 13.6 to 20.4 Ω | 14.236 Ω (ff) | 16.850 Ω | 19.476 Ω (ss) | 0.636 Ω |
+| heater_resistance | 13.6 to 20.4 Ω | 14.715 Ω (ff) | 17.417 Ω | 20.132 Ω (ss) | 0.268 Ω |
 | rb_value | 124.2 to 140.8 kΩ | | 132.479 kΩ | | 8.3 kΩ |
-| area | at most 20 000 µm² | | 18 684.6 µm² | | 1315.4 µm² |
+| area | at most 20 000 µm² | | 19 483.3 µm² | | 516.7 µm² |
 
 All figures come from `make signoff` at commit 582aa53 and were read from its runs by
-`make figures`. The front end's verdict there is SIGNOFF OPEN, because one of its eight
-planted faults, `rb_segment_shorted_supply`, is not caught by the supply row, as the
+`make figures`, but for the heater_resistance and area rows. Those come from `make signoff`
+at commit 7c83dd6, after the heater was redrawn, where every other row gave the same
+figures to the digits shown. The front end's verdict in both runs is SIGNOFF OPEN, because
+one of its eight planted faults, `rb_segment_shorted_supply`, is not caught by the supply row, as the
 design review's DR-4 expects. The same figures came out of the run at commit e91b0e0,
 which had six faults and signed off with SIGNOFF PASS. Note that ngspice drops the temperature coefficient of
 res_xhigh_po, so Rb is flat over temperature in these runs and the simulated currents at
@@ -347,50 +349,76 @@ flat Rb (design review, LY-4).
 
 | figure | value | run |
 |---|---|---|
-| DRC, LVS, extraction of the top cell | clean, every port matched | `make signoff`, commit e91b0e0 |
-| wiring capacitance, all nets | 1324.9 fF, of which the heater's own is 325.1 fF | same run, figure frontend.wiring_fF |
+| DRC, LVS, extraction of the top cell | clean, every port matched | `make signoff`, commit 7c83dd6 |
+| wiring capacitance, all nets | 1338.6 fF, of which the heater's own is 335.9 fF | same run, figure frontend.wiring_fF |
 
 ## heater
 
 The heater is one metal-2 strip, 11.1 µm wide, drawn as sky130_fd_pr__res_generic_m2 with
-the kit's metal-2 resistor marker over its body. It makes four loops around a square
-heated zone of 40.64 µm, which holds the PNP array, the bias pair and Rb, and turns back
-at jogs in the middle of the south side. Both leads leave along a fifth row under the south
-side to the pads H1 and H2. In normal operation both ports are open.
+the kit's metal-2 resistor marker over its body. It is a double spiral around the heated
+zone, which holds the PNP array, the bias pair and Rb. From H1 at the foot of the outer
+west row the strip winds inwards twice, clockwise, turns back on itself through one U-turn
+on the south side and winds out beside itself. It then leaves along a fifth row under the
+south side to H2 at the east edge. Every straight way out of the zone crosses at least four
+runs. In normal operation both ports are open.
 
 | port | layer | net |
 |---|---|---|
 | H1, H2 | met2 pads outside the marker | the two ends of the strip |
 
+### Resistance on silicon and as extracted
+
+Magic extracts the strip's centre line as its length, so it counts each of the 15 bends
+as one square and the U-turn as two. The metal carries current like 0.559 squares at a
+bend and 0.995 at the U-turn, so silicon reads lower than the extraction. The field solve
+of `make heater-field` solves Laplace's equation on the drawn metal 2 between the marker's
+two edges, where Magic places the device's terminals, and gives the silicon value. ngspice
+reads no tref and gives the card's value at 27 °C. Read literally, the card's tref of
+30 °C puts silicon at 27 °C another 0.95 % lower, so both readings are given.
+
+| corner | extracted | silicon, card value | silicon, tref read literally |
+|---|---|---|---|
+| tt | 17.417 Ω | 16.465 Ω | 16.309 Ω |
+| ss | 20.132 Ω | 19.031 Ω | 18.851 Ω |
+| ff | 14.715 Ω | 13.911 Ω | 13.779 Ω |
+| least margin to 13.6 to 20.4 Ω | 0.268 Ω (1.32 %) at ss | 0.311 Ω (2.29 %) at ff | 0.179 Ω (1.32 %) at ff |
+
+The extracted column is row `heater_resistance` of `make signoff` at commit 7c83dd6. The
+silicon columns are `make heater-field` at commit aa264fa, which builds the same heater:
+132.318 squares from grids of 0.25, 0.125 and 0.0625 µm, extrapolated at order 1.25.
+
 | figure | value | run |
 |---|---|---|
-| extracted device | sky130_fd_pr__res_generic_m2, w = 11.1 µm, l = 1503.05 µm (135.41 squares, each bend one square) | `signoff run signoff/frontend.toml`, lvs item heater, commit fe2c6d3 |
-| resistance at 27 °C, tt / ss / ff | 16.850 / 19.476 / 14.236 Ω | row `heater_resistance`, same run |
-| margin to the row (13.6 to 20.4 Ω) | 0.924 Ω (4.5 %) at ss, 0.636 Ω (4.7 %) at ff | same run |
-| hand value, rsh x squares x w / (w − 2 dw) | 16.850 / 19.476 / 14.236 Ω | `tests/test_heater.py`, commit fe2c6d3 |
-| outer area | 18 685 µm² (131.12 x 142.50 µm) | same sign-off run, figure heater.area_um2 |
-| metal-2 area | 16 706 µm² | `tests/test_heater.py` |
-| wiring capacitance | 325.1 fF | same sign-off run, figure heater.wiring_fF |
+| extracted device | sky130_fd_pr__res_generic_m2, w = 11.1 µm, l = 1553.65 µm (139.968 squares) | `make signoff`, commit 7c83dd6, lvs item heater |
+| silicon squares | 132.318 | `make heater-field`, commit aa264fa |
+| bends, U-turns | 15, 1 | `tests/test_heater.py`, commit 7c83dd6 |
+| heated zone | 45.965 x 40.64 µm (west −20.32, south −20.32, east 25.645, north 20.32) | generator |
+| outer area | 19 483 µm² (136.725 x 142.50 µm) | `make signoff`, commit 7c83dd6, figure heater.area_um2 |
+| metal-2 area | 17 268 µm², of which 17 245.5 µm² under the marker | `tests/test_heater.py`, commit 7c83dd6 |
+| wiring capacitance | 335.9 fF | `make signoff`, commit 7c83dd6, figure heater.wiring_fF |
 
 ### Pulse rating
 
 You heat the core with pulses of 0.2 A for at most 0.5 s, as the paper does. The figures
-below are hand estimates from the drawn metal and the card.
+below are hand estimates from the drawn metal and the card, with the silicon resistance at
+the card's value.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pulse power at 0.2 A | 0.674 W | 0.779 W | 0.569 W |
-| power density over the metal | 40.3 W/mm² | 46.6 W/mm² | 34.1 W/mm² |
+| pulse power at 0.2 A | 0.659 W | 0.761 W | 0.556 W |
+| power density over the metal | 38.1 W/mm² | 44.1 W/mm² | 32.2 W/mm² |
 
-The power density at tt stays under the paper's 41 W/mm². Metal 2 sits about 2 µm of
-oxide above the substrate, so with k ≈ 1.4 W/(m K) the wire runs about 58 K above the
-silicon under it at tt (67 K at ss), the same as the paper's heater. The oxide settles in
-about 5 µs. Spreading into the silicon adds about 19 K at the centre of a disc of the
-heater's area, and the package sets the rest. The pulse carries 18 mA/µm, against the
-kit's metal-2 ratings of 2.8 mA/µm average and 6.1 mA/µm RMS at 90 °C, so the duty cycle
-of the pulses must stay under about 11 %.
+The power density at tt stays under the paper's 41 W/mm² and under the 40.3 W/mm² that
+the release-1 heater was rated at. Metal 2 sits about 2 µm of oxide above the substrate,
+so with k ≈ 1.4 W/(m K) the wire runs about 55 K above the silicon under it at tt (63 K at
+ss). The oxide settles in about 5 µs. Spreading into the silicon adds about 18 K at the
+centre of a disc of the heater's area, and the package sets the rest. The straight runs
+carry 18 mA/µm, against the kit's metal-2 ratings of 2.8 mA/µm average and 6.1 mA/µm RMS
+at 90 °C, so the duty cycle of the pulses must stay under about 11 %.
 
-Note that Magic counts each of the 26 bends as one square, while a right-angle bend
-carries current like about 0.56 squares. The silicon strip may therefore read about 8 %
-under its extracted value, about 13.0 Ω at ff, under the row's 13.6 Ω. The row judges the
-extraction and cannot see this.
+The current crowds at the inner corner of every bend. There the local power density at tt
+exceeds 41 W/mm² over 12.3 % of the metal, and the current density reaches 191 mA/µm on
+the solve's finest grid of 0.0625 µm (`make heater-field`, commit aa264fa). The peak is a
+corner singularity and grows as the grid is refined, so it describes the crowding, not a
+rating. The release-1 heater had 15.9 % of its metal over 41 W/mm², as the review of release
+1 measured.

@@ -21,7 +21,7 @@ commit.
 | op-amp tail | `bias_amp` | pfet_01v8_lvt 16/1 µm on a bias line of its own (nfet mirror 2/8 µm from the bias copy), and a floor of five pfet_01v8 1/20 µm in series |
 | start-up | `bias_amp` | pull-down nfet 4/0.15 µm held off, injector pfet 0.42/1 µm, hold capacitor nfet 5/5 µm |
 | compensation | `bias_amp`, `mim_array` | res_high_po_0p35 of 72 µm in series with eight cap_mim_m3_1 units of 10 x 10 µm |
-| heater | `heater` | res_generic_m2, 11.1 µm wide and 1503.05 µm long as Magic extracts it |
+| heater | `heater` | res_generic_m2, 11.1 µm wide and 1553.645 µm long as Magic extracts it, in a double spiral |
 
 ## How the bias loop works
 
@@ -235,22 +235,67 @@ and both fall outside (fault `dem_switch_inverted`).
 
 ## Heater
 
-The heater is one res_generic_m2 strip, sized for 16.85 Ω at 27 °C (tt) so that every
-corner stays inside 17 Ω ±20 %. ngspice computes R = rsh l / (w − 2 dw) from the card,
-because the instance gives no `r=`. ngspice drops the card's `tref = 30`, so 27 °C is the
-card's nominal temperature. The strip is 11.1 µm wide, because at 11.0 µm it would carry
-41.1 W/mm² at tt, just over the paper's density, and Magic extracts it as 135.41 squares.
+The heater is one res_generic_m2 strip. ngspice computes R = rsh l / (w − 2 dw) from the
+card, because the instance gives no `r=`. The strip is 11.1 µm wide, because at 11.0 µm it
+would carry 41.1 W/mm² at tt, just over the paper's density.
 
 | quantity | tt | ss, res high | ff, res low |
 |---|---|---|---|
 | rsh | 0.124 Ω/sq | 0.143 Ω/sq | 0.105 Ω/sq |
 | dw, taken off each edge | 0.0195 µm | 0.032 µm | 0.007 µm |
 | effective width | 11.061 µm | 11.036 µm | 11.086 µm |
-| R for l = 1503.05 µm | 16.850 Ω | 19.476 Ω | 14.236 Ω |
+| R per square of 11.1 µm | 0.124437 Ω | 0.143829 Ω | 0.105133 Ω |
 
-The heater bench on the extracted cell gives the same three values (row
-`heater_resistance`), and `tests/test_heater.py` holds the bench against this hand value
-within 2 %. The datasheet gives the layout, the pulse rating and the thermal estimate.
+Two counts of squares must keep the row. Magic extracts the strip's centre line as its
+length, so it counts a right-angle bend as one square and a U-turn across the 0.28 µm slot
+as 2.025 squares. The metal carries current like 0.559 squares at a bend and 0.995 squares
+at the U-turn (`intratherm.analysis.field`), so silicon reads 0.441 squares lower for each
+bend and 1.030 for each U-turn. The extraction binds at ss, against the row's upper limit,
+and silicon binds at ff, against its lower one. ngspice also reads no `tref`, so the bench
+gives the card's value at 27 °C. The card's tref is 30 °C with tc1 = 3.161e-3 /K, so read
+literally, silicon at 27 °C lies another 0.95 % lower. The heater is sized to hold the row
+under both readings.
+
+If Magic counts M squares and silicon carries F = M − D, the margins of the extraction at
+ss and of silicon at ff with tref read literally are equal when
+0.105133 x 0.99051 F / 13.6 − 1 = 1 − 0.143829 M / 20.4. Each square of D costs about
+0.37 % of that margin, so the shape has as few bends as it can.
+
+| shape | bends | U-turns | D | equal margin |
+|---|---|---|---|---|
+| four loops joined by jogs (release 1) | 18 | 4 | 12.02 squares | none: ff on silicon falls 0.63 Ω under the row |
+| double spiral | 15 | 1 | 7.65 squares | 1.32 % |
+| any shape with Magic's count equal to the field's | | | 0 | 4.1 % |
+
+A double spiral needs only one U-turn, where the strip turns back on itself at the inner
+end. Four rows line every side of the zone, and a fifth row under the south side takes the
+lead to H2. Corners that Magic counts closer to the field were tried on scratch copies
+that are not kept. With every outer corner of the release-1 strip cut at 45°, Magic
+extracted l = 311 µm for its 1503 µm, and negative widths for shallower cuts. Magic's
+source pairs the strip's two side walls to find its length, and a square notch at an
+outer corner takes its side off l only on the wall with fewer pieces. On the other wall,
+which in a spiral faces other turns of the same strip, the notch is mostly given back, so
+notching every corner of the double spiral moved l by anything from +2 to −54 µm,
+depending on the depth and on which corners were cut. The heater therefore keeps sharp
+corners, for which Magic's l is exactly the centre line and the generator can size the
+strip.
+
+The length comes from the zone. Its west, south and north edges are set by the circuits
+inside, and its east edge moves out to 25.645 µm. Each µm of it lengthens nine rows and adds
+142.5 µm² of outline. The west rows stand one slot off the zone, so that the U-turn's slot
+opens outside it.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| extracted, 139.968 squares (l = 1553.645 µm) | 17.417 Ω | 20.132 Ω | 14.715 Ω |
+| silicon, 132.318 squares, card value | 16.465 Ω | 19.031 Ω | 13.911 Ω |
+| silicon, tref read literally | 16.309 Ω | 18.851 Ω | 13.779 Ω |
+
+The extracted values are the hand value above for Magic's count, which the heater bench
+reproduces (row `heater_resistance`, and `tests/test_heater.py` within 2 %). The silicon
+values are the field solve of the drawn strip (`make heater-field`, commit aa264fa). The
+generator's own estimate, from 0.559 and 0.995 squares per bend and U-turn, gives 132.323
+squares. The datasheet gives the margins, the layout and the pulse rating.
 
 ## Simulator notes
 
