@@ -33,20 +33,26 @@ at once. Every row of the front end is judged on the extracted top cell.
 | item | two cores, seconds | eight cores, seconds |
 |---|---|---|
 | frontend: lock | 0 | 0 |
-| frontend: drc (nine cells, top included) | 16 | 13 |
-| frontend: lvs | 12 | 3 |
-| frontend: pex | 11 | 3 |
-| frontend: spec (supply 60 runs, startup 10, stb 15, dem 45, sweep 5 of 34 temperatures each, heater 5, rb 1) | 464 | 134 |
-| frontend: faults (eight planted faults) | 373 | 97 (six faults) |
+| frontend: drc (nine cells, top included) | 25 | 18 |
+| frontend: lvs | 16 | 4 |
+| frontend: pex | 16 | 4 |
+| frontend: spec (supply 60 runs, startup 10, stb 15, dem 45, sweep 5 of 34 temperatures each, heater 5, rb 1) | 816 | 224 |
+| frontend: faults (nine planted faults) | 619 | 339 |
 | sram: every check | 0 | 0 (no cell has a layout yet) |
-| `make test` | 53 (450 tests) | 44 (398 tests) |
-| whole `.ci/run`, Python environment set up included | 933 | 312 |
+| `make test` | 270 (524 tests) | 251 (524 tests) |
+| whole `.ci/run`, Python environment set up included | 1777 | 880 |
 
-Runs: `taskset -c 0,1 bash .ci/run` at commit 85d5b00 on an 8-core machine held to two
-cores (26.1 minutes of processor time), and `bash .ci/run` at commit 25d2006 on eight
-cores (21.7 minutes of processor time), whose configuration had six faults. Both are well
-inside the 60 minutes. A machine with only two cores was not tried, and it may differ in
-memory bandwidth and cache.
+Runs: `taskset -c 0,1 bash .ci/run` and `bash .ci/run`, both at commit 37bbc06 on clean
+clones on an 8-core machine, the first held to two cores. Both are inside the 60 minutes. A
+machine with only two cores was not tried, and it may differ in memory bandwidth and cache.
+
+On two cores the heater's field solve adds about three and a half minutes to `make test`,
+and about four to the faults check, where `heater_sized_on_magic_count` rebuilds the views
+and solves the faulted heater. Each solve of the drawn heater takes about two minutes and 6 GB on its finest grid.
+The spec check took longer than at commit 85d5b00, where the same two-core run gave 464 s.
+The heater is not the cause: the ff sweep on the release-1 heater (commit ada4d1f) and on
+the redrawn one took 163 and 167 s when run side by side with `signoff sim
+signoff/frontend.toml sweep --corner ff`.
 
 The extracted front end is faster to simulate than the schematic was. In `make signoff`
 at commit 582aa53 each power-up run took 4 to 5 s, where the 1 ms ramps at 125 °C had

@@ -263,7 +263,7 @@ ss and of silicon at ff with tref read literally are equal when
 
 | shape | bends | U-turns | D | equal margin |
 |---|---|---|---|---|
-| four loops joined by jogs (release 1) | 18 | 4 | 12.02 squares | none: ff on silicon falls 0.63 Ω under the row |
+| four loops joined by jogs (release 1) | 18 | 4 | 12.02 squares | −0.29 %: no length keeps both |
 | double spiral | 15 | 1 | 7.65 squares | 1.32 % |
 | any shape with Magic's count equal to the field's | | | 0 | 4.1 % |
 
