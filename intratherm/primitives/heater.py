@@ -87,7 +87,6 @@ def least_width() -> float:
     return round(math.ceil(exact / tech.GRID - 1e-9) * tech.GRID, 6)
 
 
-
 @dataclass(frozen=True)
 class Plan:
     """Centre line of the strip from H1 to H2, with the figures that Magic and the field see."""

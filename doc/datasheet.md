@@ -391,10 +391,10 @@ silicon columns are `make heater-field` at commit aa264fa, which builds the same
 |---|---|---|
 | extracted device | sky130_fd_pr__res_generic_m2, w = 11.1 µm, l = 1553.65 µm (139.968 squares) | `make signoff`, commit 7c83dd6, lvs item heater |
 | silicon squares | 132.318 | `make heater-field`, commit aa264fa |
-| bends, U-turns | 15, 1 | `tests/test_heater.py`, commit 7c83dd6 |
+| bends, U-turns | 15, 1 | `pytest -s tests/test_heater.py -k fifteen_bends`, commit 9e93650 |
 | heated zone | 45.965 x 40.64 µm (west −20.32, south −20.32, east 25.645, north 20.32) | generator |
 | outer area | 19 483 µm² (136.725 x 142.50 µm) | `make signoff`, commit 7c83dd6, figure heater.area_um2 |
-| metal-2 area | 17 268 µm², of which 17 245.5 µm² under the marker | `tests/test_heater.py`, commit 7c83dd6 |
+| metal-2 area | 17 267.7 µm², of which 17 245.5 µm² under the marker | `pytest -s tests/test_heater.py -k metal_area_meets`, commit 9e93650, and `make heater-field`, commit aa264fa |
 | wiring capacitance | 335.9 fF | `make signoff`, commit 7c83dd6, figure heater.wiring_fF |
 
 ### Pulse rating
