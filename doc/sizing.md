@@ -292,7 +292,8 @@ opens outside it.
 | silicon, tref read literally | 16.309 Ω | 18.851 Ω | 13.779 Ω |
 
 The extracted values are the hand value above for Magic's count, which the heater bench
-reproduces (row `heater_resistance`, and `tests/test_heater.py` within 2 %). The silicon
+reproduces (row `heater_resistance` of `make signoff` at commit 7c83dd6, and
+`tests/test_heater.py` within 2 %). The silicon
 values are the field solve of the drawn strip (`make heater-field`, commit aa264fa). The
 generator's own estimate, from 0.559 and 0.995 squares per bend and U-turn, gives 132.323
 squares. The datasheet gives the margins, the layout and the pulse rating.
