@@ -5,7 +5,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := frontend sram
 RUNS    ?= 300
 
-.PHONY: all gds signoff test check-ring floorplan figures bench heater-field mc mirror-mc loop stb gradient opamp-dc rb-tc clean
+.PHONY: all gds signoff test check-ring floorplan figures bench heater-field mc mirror-mc loop stb stb-top gradient opamp-dc rb-tc clean
 all: gds
 
 $(VENV)/installed: pyproject.toml
@@ -68,6 +68,11 @@ loop: $(VENV)/installed
 stb: $(VENV)/installed
 	signoff sim signoff/frontend.toml stb --schematic
 
+# Second method for the loop's margins, on the whole extracted top cell, where the stb
+# bench assembles the loop from the extracted cells
+stb-top: gds
+	signoff sim signoff/frontend.toml stb_top --at temp=-40,27,125 --out build/signoff/frontend.sim.stb_top
+
 gradient: $(VENV)/installed
 	signoff sim signoff/frontend.toml gradient --schematic
 
@@ -76,11 +81,14 @@ opamp-dc: $(VENV)/installed
 	signoff sim signoff/frontend.toml opamp_dc --schematic --corner ss,tt --at vdd=1.62 --at temp=-40 --out build/signoff/frontend.sim.opamp_dc.cold
 	signoff sim signoff/frontend.toml opamp_dc --schematic --corner ff,tt --at vdd=1.98 --at temp=125 --out build/signoff/frontend.sim.opamp_dc.hot
 
-# Rb at ff is the hand value of the Rb test, since the rb bench runs at tt only
+# Rb at ss and ff is the hand value of the Rb test, since the rb bench runs at tt only
 rb-tc: $(VENV)/installed
 	signoff sim signoff/frontend.toml supply rb_tc --schematic --corner tt --at temp=-40,27,125 --at vdd=1.8 --out build/signoff/frontend.sim.rb_tc.tt
 	signoff sim signoff/frontend.toml supply --schematic --corner ff --at temp=125 --at vdd=1.62,1.8 --out build/signoff/frontend.sim.rb_tc.ff_flat
 	signoff sim signoff/frontend.toml rb_tc --schematic --corner ff --at temp=125 --at vdd=1.62,1.8 --at rb_nominal=112.628k --out build/signoff/frontend.sim.rb_tc.ff
+	signoff sim signoff/frontend.toml sweep_rb_tc --schematic --corner tt --out build/signoff/frontend.sim.sweep_rb_tc.tt
+	signoff sim signoff/frontend.toml sweep_rb_tc --schematic --corner ss --at rb_nominal=152.336k --out build/signoff/frontend.sim.sweep_rb_tc.ss
+	signoff sim signoff/frontend.toml sweep_rb_tc --schematic --corner ff --at rb_nominal=112.628k --out build/signoff/frontend.sim.sweep_rb_tc.ff
 
 clean:
 	rm -rf build

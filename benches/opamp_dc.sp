@@ -40,11 +40,13 @@ VSHIFT target 0 dc 0 ac 0
 .control
 set num_threads=1
 
-* collect the worst over the sweep
+* keep each common mode's figures for the post
+let levels = vector(5)
 let offsets = vector(5)
 let gains = vector(5)
 let margins = vector(5)
-let pairs = vector(5)
+let pairs_a = vector(5)
+let pairs_b = vector(5)
 let point = 0
 let fe_cm = 0
 let copy_current = 0
@@ -112,10 +114,8 @@ foreach tag 450 550 650 750 860
   let tail_margin_{$tag}_mv = tail_mv - tail_vdsat_mv
   let pair_a_mv = (v(xamp.tail) - v(xamp.n1)) * 1e3 - abs(@m.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3
   let pair_b_mv = (v(xamp.tail) - v(xamp.go)) * 1e3 - abs(@m.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1e3
-  let pair_margin_{$tag}_mv = pair_a_mv
-  if pair_b_mv < pair_a_mv
-    let pair_margin_{$tag}_mv = pair_b_mv
-  end
+  let pair_a_margin_{$tag}_mv = pair_a_mv
+  let pair_b_margin_{$tag}_mv = pair_b_mv
 
   * estimate the gain from gm and gds
   let gm_pair = (@m.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[gm]) / 2
@@ -125,9 +125,11 @@ foreach tag 450 550 650 750 860
   let g_pg = g_pg + @m.xmir.xmr1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xmir.xmr2.msky130_fd_pr__pfet_01v8_lvt[gds]
   let g_pg = g_pg + @m.xamp.xm5.msky130_fd_pr__nfet_01v8[gds]
   let gain_hand_{$tag}_db = db(gm_pair / g_go * gm_second / g_pg)
-  print offset_{$tag}_uv tail_margin_{$tag}_mv pair_margin_{$tag}_mv gain_hand_{$tag}_db
+  print offset_{$tag}_uv tail_margin_{$tag}_mv pair_a_margin_{$tag}_mv pair_b_margin_{$tag}_mv gain_hand_{$tag}_db
+  let const.levels[const.point] = $tag
   let const.margins[const.point] = tail_margin_{$tag}_mv
-  let const.pairs[const.point] = pair_margin_{$tag}_mv
+  let const.pairs_a[const.point] = pair_a_mv
+  let const.pairs_b[const.point] = pair_b_mv
 
   * take the output current's response to the input
   alter VDIFF acmag = 1
@@ -154,15 +156,19 @@ foreach tag 450 550 650 750 860
   let const.point = const.point + 1
 end
 
-* worst over the common mode
+* write one row a common mode
 setplot const
-let offset_worst_uv = vecmax(offsets)
-if abs(vecmin(offsets)) > abs(vecmax(offsets))
-  let offset_worst_uv = vecmin(offsets)
+echo cm_mv offset_uv gain_db tail_margin_mv pair_a_margin_mv pair_b_margin_mv > common_mode.txt
+let row = 0
+while row < point
+  let cm_now = levels[row]
+  let offset_now = offsets[row]
+  let gain_now = gains[row]
+  let tail_now = margins[row]
+  let pair_a_now = pairs_a[row]
+  let pair_b_now = pairs_b[row]
+  echo $&cm_now $&offset_now $&gain_now $&tail_now $&pair_a_now $&pair_b_now >> common_mode.txt
+  let row = row + 1
 end
-let gain_least_db = vecmin(gains)
-let tail_margin_least_mv = vecmin(margins)
-let pair_margin_least_mv = vecmin(pairs)
-print offset_worst_uv gain_least_db tail_margin_least_mv pair_margin_least_mv
 .endc
 .end

@@ -38,15 +38,13 @@ IINJ 0 pg_amp dc 0 ac 0 pulse(0 {step} 10u 10n 10n 1 1)
 .control
 set num_threads=1
 
-* check the operating point
+* record the operating point for the post's check
 op
 let offset_mv = (v(e1) - v(rt)) * 1e3
 let headroom_v = v(vdd) - v(rt)
 print offset_mv headroom_v
-if abs(offset_mv) > 5 or headroom_v < 0.3
-  echo stb: the operating point is not the running loop
-  quit 1
-end
+echo offset_mv headroom_v > operating_point.txt
+echo $&offset_mv $&headroom_v >> operating_point.txt
 
 * inject voltage, then current
 ac dec 20 1 10g

@@ -91,8 +91,11 @@ def test_window_is_no_wider_than_one_percent():
 
 
 def test_window_refuses_the_two_steering_faults():
-    """A 2:4 steering in every state gives ln 2 instead of ln 5, one inverted switch 60.7 mV."""
+    """A 2:4 steering in every state gives ln 2 instead of ln 5, and every tile inverted
+    swaps the pair's roles, so ΔVBE turns negative."""
     row = dvbe_row()
     two_to_four = dvbe_mv() * math.log(2) / math.log(RATIO)
+    inverted = -dvbe_mv()
+    print(f"2:4 steering {two_to_four:.3f} mV, every tile inverted {inverted:.3f} mV")
     assert not row["min"] <= two_to_four <= row["max"]
-    assert not row["min"] <= 60.7 <= row["max"]
+    assert not row["min"] <= inverted <= row["max"]

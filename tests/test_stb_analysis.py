@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from intratherm.analysis.stb import (
-    SETTLING_SPANS, LoopGain, LoopGainFileError, ResponseError, closed_loop_turns, figures, main,
+    SETTLING_SPANS, Crossing, LoopGain, LoopGainFileError, check_operating_point, ResponseError, closed_loop_turns, figures, main,
     overshoot_pct, phase_crossovers, predicted_overshoot_pct, read_loop_gain, step_response,
     unity_crossings)
 
@@ -121,8 +121,8 @@ def test_either_side_of_the_specification_limit(name, figure, value, passes):
 
 
 BUMP_MARGINS_DEG = {
-    "stb_bump_first_worse.txt": (54.8204, 230.6100, 71.1169),
-    "stb_bump_last_worse.txt": (95.7140, 230.8832, 71.1645),
+    "stb_bump_first_worse.txt": (54.8204, 129.3900, 71.1169),
+    "stb_bump_last_worse.txt": (95.7140, 129.1168, 71.1645),
 }
 
 
@@ -138,6 +138,32 @@ def test_least_phase_margin_of_three_unity_crossings_in_both_orders(name, worst)
     assert figures(loop)["pm_deg"] == margins[worst]
     assert figures(loop)["ugf_khz"] == pytest.approx(unity_crossings(loop)[0].frequency_hz / 1e3,
                                                      rel=1e-12)
+
+
+LEAD_MARGINS_DEG = {
+    "stb_lead_worst.txt": (112.3816, 73.0507, 81.6587),
+    "stb_lead_not_worst.txt": (112.3809, 73.0731, 63.5020),
+}
+
+
+@pytest.mark.parametrize("name, worst", [
+    ("stb_lead_worst.txt", 1),
+    ("stb_lead_not_worst.txt", 2),
+])
+def test_phase_lead_at_unity_gain_is_measured_from_plus_180_deg(name, worst):
+    loop = read_loop_gain(CASES / name)
+    crossings = unity_crossings(loop)
+    assert crossings[1].phase_deg == pytest.approx(106.95, abs=0.2)
+    margins = [crossing.phase_margin_deg for crossing in crossings]
+    assert margins == pytest.approx(LEAD_MARGINS_DEG[name], abs=0.2)
+    assert max(margins) < 180.0
+    assert figures(loop)["pm_deg"] == margins[worst]
+
+
+@pytest.mark.parametrize("phase_deg, margin_deg", [
+    (-120.0, 60.0), (120.0, 60.0), (-200.0, -20.0), (200.0, -20.0), (0.0, 180.0)])
+def test_phase_margin_is_the_distance_to_the_nearer_half_turn(phase_deg, margin_deg):
+    assert Crossing(1e3, 0.0, phase_deg).phase_margin_deg == margin_deg
 
 
 @pytest.mark.parametrize("name, worst, margins_db, frequencies_khz", [
@@ -400,8 +426,12 @@ def run_cli(*args: str, signoff_dir: Path | None = None):
     return run_module("intratherm.analysis.stb", *args, signoff_dir=signoff_dir)
 
 
+RUNNING_POINT = "offset_mv headroom_v\n-0.412 0.8731\n"
+
+
 def test_cli_reads_the_run_folder(tmp_path):
     shutil.copy(CASES / "stb_hand.txt", tmp_path / "loop_gain.txt")
+    (tmp_path / "operating_point.txt").write_text(RUNNING_POINT)
     done = run_cli(signoff_dir=tmp_path)
     assert done.returncode == 0, done.stderr
     assert done.stderr == ""
@@ -437,3 +467,65 @@ def test_case_files_match_their_generator(tmp_path):
     assert written == sorted(path.name for path in CASES.glob("stb_*.txt"))
     for name in written:
         assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+
+
+# Operating point of the bench, either side of each limit
+@pytest.mark.parametrize("text, accepted", [
+    ("offset_mv headroom_v\n4.999 0.8\n", True),
+    ("offset_mv headroom_v\n5.001 0.8\n", False),
+    ("offset_mv headroom_v\n-4.999 0.8\n", True),
+    ("offset_mv headroom_v\n-5.001 0.8\n", False),
+    ("offset_mv headroom_v\n0.5 0.301\n", True),
+    ("offset_mv headroom_v\n0.5 0.299\n", False),
+    ("headroom_v offset_mv\n0.299 0.5\n", False),
+    ("headroom_v offset_mv\n0.8 -5.001\n", False),
+])
+def test_operating_point_either_side_of_its_limits(tmp_path, text, accepted):
+    path = tmp_path / "operating_point.txt"
+    path.write_text(text)
+    if accepted:
+        check_operating_point(path)
+    else:
+        with pytest.raises(LoopGainFileError, match="not the running loop"):
+            check_operating_point(path)
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("", "empty file"),
+    ("offset_mv headroom_v\n", "0 rows"),
+    ("offset_mv headroom_v\n0.1 0.8\n0.2 0.8\n", "2 rows"),
+    ("offset_mv\n0.1\n", "missing column headroom_v"),
+    ("offset_mv headroom_v\n0.1 nan\n", "not a finite number"),
+    ("offset_mv headroom_v\n0.1mV 0.8\n", "not a number"),
+    ("op failed to converge\n", "missing column"),
+])
+def test_operating_point_refuses_a_garbled_file(tmp_path, text, problem):
+    path = tmp_path / "operating_point.txt"
+    path.write_text(text)
+    with pytest.raises(LoopGainFileError, match=problem):
+        check_operating_point(path)
+
+
+def test_cli_fails_when_the_run_folder_has_no_operating_point(tmp_path):
+    shutil.copy(CASES / "stb_hand.txt", tmp_path / "loop_gain.txt")
+    done = run_cli(signoff_dir=tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "operating_point.txt: cannot read" in done.stderr
+
+
+def test_cli_fails_when_the_operating_point_is_not_the_running_loop(tmp_path):
+    shutil.copy(CASES / "stb_hand.txt", tmp_path / "loop_gain.txt")
+    (tmp_path / "operating_point.txt").write_text("offset_mv headroom_v\n0.2 0.12\n")
+    done = run_cli(signoff_dir=tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "less than 0.3 V: not the running loop" in done.stderr
+
+
+def test_cli_checks_an_operating_point_given_with_a_file(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    path.write_text("offset_mv headroom_v\n6.0 0.8\n")
+    done = run_cli(str(CASES / "stb_hand.txt"), "--operating-point", str(path))
+    assert done.returncode == 1
+    assert "more than 5 mV" in done.stderr

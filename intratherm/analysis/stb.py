@@ -18,6 +18,12 @@ IMAGINARY_COLUMN = "t_im"
 COLUMNS = (FREQUENCY_COLUMN, REAL_COLUMN, IMAGINARY_COLUMN)
 DEFAULT_NAME = "loop_gain.txt"
 
+# Operating point of the opened loop
+OPERATING_POINT_NAME = "operating_point.txt"
+OPERATING_POINT_COLUMNS = ("offset_mv", "headroom_v")
+OFFSET_LIMIT_MV = 5.0
+HEADROOM_LIMIT_V = 0.3
+
 MIN_ROWS = 10
 UNITY_DB = 0.0
 DC_PHASE_LIMIT_DEG = 90.0
@@ -70,7 +76,9 @@ class Crossing:
 
     @property
     def phase_margin_deg(self) -> float:
-        return 180.0 + self.phase_deg
+        # Measure from the nearer of -180 and +180 deg, so that a phase lead at unity
+        # gain gives a margin under 180 deg, as a lag does.
+        return 180.0 - abs(self.phase_deg)
 
     @property
     def gain_margin_db(self) -> float:
@@ -98,6 +106,26 @@ def read_loop_gain(path: str | Path) -> LoopGain:
     return LoopGain(frequency_hz=frequency, t=table[:, 1] + 1j * table[:, 2])
 
 
+
+
+def check_operating_point(path: str | Path) -> tuple[float, float]:
+    """Offset and headroom of the bench's operating point, refused unless it is the running loop.
+
+    A loop solved at another point (Rb's top near VDD, inputs apart) has a return ratio that
+    says nothing about the running loop, so its margins must not be judged.
+    """
+    path = Path(path)
+    numbers, table = read_columns(path, OPERATING_POINT_COLUMNS, LoopGainFileError)
+    if len(numbers) != 1:
+        raise LoopGainFileError(f"{path}: {len(numbers)} rows, exactly one operating point needed")
+    offset_mv, headroom_v = (float(value) for value in table[0])
+    if abs(offset_mv) > OFFSET_LIMIT_MV:
+        raise LoopGainFileError(f"{path}: the op-amp's inputs are {offset_mv:.4g} mV apart, more "
+                                f"than {OFFSET_LIMIT_MV:g} mV: not the running loop")
+    if headroom_v < HEADROOM_LIMIT_V:
+        raise LoopGainFileError(f"{path}: Rb's top is {headroom_v:.4g} V below VDD, less than "
+                                f"{HEADROOM_LIMIT_V:g} V: not the running loop")
+    return offset_mv, headroom_v
 
 
 def unity_crossings(loop: LoopGain) -> list[Crossing]:
@@ -259,9 +287,17 @@ def main(argv: list[str] | None = None) -> int:
                     "phase and gain margins, and the overshoot that T predicts for a step.")
     parser.add_argument("file", nargs="?", type=Path,
                         help=f"loop-gain file (default: $SIGNOFF_DIR/{DEFAULT_NAME})")
+    parser.add_argument("--operating-point", type=Path,
+                        help=f"operating-point file to check; without FILE it is "
+                             f"$SIGNOFF_DIR/{OPERATING_POINT_NAME} and must exist")
     args = parser.parse_args(argv)
     try:
         path = args.file or run_file(DEFAULT_NAME, LoopGainFileError)
+        operating_point = args.operating_point
+        if args.file is None and operating_point is None:
+            operating_point = run_file(OPERATING_POINT_NAME, LoopGainFileError)
+        if operating_point is not None:
+            check_operating_point(operating_point)
         loop = read_loop_gain(path)
     except LoopGainFileError as error:
         return fail("stb", str(error))

@@ -51,6 +51,12 @@ def bump(lag_lead):
     return t
 
 
+def lead(far_pole_hz):
+    """A dominant pole, a triple zero that lifts |T| back through 1, three poles at 3 MHz, two far ones."""
+    return lambda f: (10.0 * poles(f, 1e3) * zeros(f, 100e3, 3) * poles(f, 3e6, 3)
+                      * poles(f, far_pole_hz, 2))
+
+
 def crossovers(upper_pole_hz):
     """A dominant pole, a double right-half-plane zero at 1 MHz, four poles above it."""
     return lambda f: (1e3 * poles(f, 10.0) * right_half_plane_zeros(f, 1e6, 2)
@@ -91,7 +97,7 @@ def exact_crossings(t, lowest_hz=1.0, highest_hz=1e10):
     for i in range(len(f) - 1):
         if (magnitude[i] >= 1.0) != (magnitude[i + 1] >= 1.0):
             root = brentq(lambda x: abs(t(x)) - 1.0, f[i], f[i + 1], xtol=1e-12, rtol=1e-14)
-            unity.append((root, 180.0 + _phase_near(t, root, f[i], phase[i])))
+            unity.append((root, 180.0 - abs(_phase_near(t, root, f[i], phase[i]))))
         turns = np.floor((phase[i:i + 2] - 180.0) / 360.0)
         if turns[0] != turns[1]:
             level = 180.0 + 360.0 * max(turns)
@@ -207,6 +213,8 @@ def main(folder=CASES):
         "stb_crossover_first_worse.txt": crossovers(20e6),
         "stb_crossover_last_worse.txt": crossovers(100e6),
         "stb_wrapped.txt": three_poles(20.0),
+        "stb_lead_worst.txt": lead(3e9),
+        "stb_lead_not_worst.txt": lead(1e9),
     }
     for name, t in analytic.items():
         write(folder, name, wrdata(*table(t, bench)))

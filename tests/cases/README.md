@@ -251,10 +251,31 @@ and leaves the bump alone. The generator prints these exact margins:
 
 | file | crossing 1 | crossing 2, rising | crossing 3 | pm_deg from |
 |---|---|---|---|---|
-| `stb_bump_first_worse.txt` | 54.820° at 159.911 kHz | 230.610° at 37.697 MHz | 71.117° at 216.965 MHz | crossing 1 |
-| `stb_bump_last_worse.txt` | 95.714° at 100.251 kHz | 230.883° at 37.698 MHz | 71.165° at 216.965 MHz | crossing 3 |
+| `stb_bump_first_worse.txt` | 54.820° at 159.911 kHz | 129.390° at 37.697 MHz | 71.117° at 216.965 MHz | crossing 1 |
+| `stb_bump_last_worse.txt` | 95.714° at 100.251 kHz | 129.117° at 37.698 MHz | 71.165° at 216.965 MHz | crossing 3 |
 
-The chord reads each margin within 0.2°.
+The chord reads each margin within 0.2°. At the rising crossing the phase leads by about
++50.6°, so the margin there is measured from +180° (180° − |phase|).
+
+### A phase lead at unity gain
+
+`stb_lead_worst.txt` and `stb_lead_not_worst.txt` hold a loop that falls through 1, comes
+back up through it on a triple zero with the phase leading, and falls a third time:
+
+    T = 10 (1 + s/ωz)³ / [(1 + s/ω1) (1 + s/ωh)³ (1 + s/ωf)²]
+
+with f1 = 1 kHz, fz = 100 kHz, fh = 3 MHz, and ff = 3 GHz in the first file, 1 GHz in the
+second. At the rising crossing near 293 kHz the phase is +106.95°, so its margin is
+180° − 106.95° = 73.05°. A margin read as 180° + phase would give 286.95° there and hide it.
+The generator prints these exact margins:
+
+| file | crossing 1 | crossing 2, rising, phase leading | crossing 3 | pm_deg from |
+|---|---|---|---|---|
+| `stb_lead_worst.txt` | 112.382° at 10.104 kHz | 73.051° at 293.274 kHz | 81.659° at 267.815 MHz | crossing 2 |
+| `stb_lead_not_worst.txt` | 112.381° at 10.104 kHz | 73.073° at 293.274 kHz | 63.502° at 253.628 MHz | crossing 3 |
+
+The chord reads each margin within 0.2°. The far poles take the phase through −180° at
+3.009 GHz (26.99 dB) and 1.009 GHz (17.54 dB), so both files give every figure.
 
 ### Phase crossovers in both orders
 
@@ -287,7 +308,7 @@ where |T| = 20 / 8 = 2.5, ahead of unity gain at r_u = √(20^(2/3) − 1) = 2.5
 | gm_db | 20 log10(8 / 20) | −7.959 |
 
 A phase read with atan2 and not unwrapped gives +154.85° at unity gain, a false margin of
-334.85°. The test holds the figures to the tolerances of the hand case.
++25.15° where the loop has −25.15°. The test holds the figures to the tolerances of the hand case.
 
 ### Predicted overshoot
 
