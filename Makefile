@@ -5,7 +5,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := frontend sram
 RUNS    ?= 300
 
-.PHONY: all gds signoff test check-ring floorplan figures bench heater-field mc mirror-mc loop stb stb-top gradient opamp-dc rb-tc clean
+.PHONY: all gds signoff test check-ring floorplan figures bench heater-field mc mirror-mc loop stb stb-top startup-mc gradient opamp-dc rb-tc clean
 all: gds
 
 $(VENV)/installed: pyproject.toml
@@ -37,12 +37,15 @@ signoff: gds
 	  tail -n 1 build/signoff/$$c.out > build/signoff/$$c.verdict; \
 	  [ "$$(cat build/signoff/$$c.rc)" = 0 ] || status=1; done; exit $$status
 
-floorplan: gds
-	$(PYTHON) -m intratherm.render build/gds/frontend.gds doc/floorplan.png --width 1200
+# Floorplan of the built front end. The layout is only read, never rebuilt, so that it
+# keeps the hash that the sign-off report lists.
+floorplan: $(VENV)/installed
+	$(PYTHON) -m intratherm.render build/gds/frontend.gds doc/floorplan.png --width 1200 \
+	  --run build/signoff/frontend --command "make floorplan"
 
 # Datasheet plots into doc/ and tables on stdout, from the last front-end sign-off run
 figures: $(VENV)/installed
-	$(PYTHON) -m intratherm.figures build/signoff/frontend doc
+	$(PYTHON) -m intratherm.figures build/signoff/frontend doc --command "make figures"
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -v
@@ -56,27 +59,32 @@ heater-field: gds
 	$(PYTHON) -m intratherm.analysis.field build/gds/heater.gds
 
 # Characterisation on the schematic
+# Each run keeps a folder of its own, because signoff sim empties the one it writes and
+# by default that is the sign-off's.
 mc: $(VENV)/installed
-	signoff sim signoff/frontend.toml dem --schematic --samples $(RUNS)
+	signoff sim signoff/frontend.toml dem --schematic --samples $(RUNS) --out build/signoff/frontend.sim.mc
 
 mirror-mc: $(VENV)/installed
-	signoff sim signoff/frontend.toml mirror --schematic --samples 40
+	signoff sim signoff/frontend.toml mirror --schematic --samples 40 --out build/signoff/frontend.sim.mirror_mc
 
 loop: $(VENV)/installed
-	signoff sim signoff/frontend.toml loop --schematic --at temp=-40,27,125 --at vdd=1.62,1.8,1.98
+	signoff sim signoff/frontend.toml loop --schematic --at temp=-40,27,125 --at vdd=1.62,1.8,1.98 --out build/signoff/frontend.sim.loop
 
 stb: $(VENV)/installed
-	signoff sim signoff/frontend.toml stb --schematic
+	signoff sim signoff/frontend.toml stb --schematic --out build/signoff/frontend.sim.stb
 
 # Second method for the loop's margins, on the whole extracted top cell, where the stb
 # bench assembles the loop from the extracted cells
 stb-top: gds
 	signoff sim signoff/frontend.toml stb_top --at temp=-40,27,125 --out build/signoff/frontend.sim.stb_top
 
-gradient: $(VENV)/installed
-	signoff sim signoff/frontend.toml gradient --schematic
+# Start-up of the extracted front end under mismatch at the cold, slow corners
+startup-mc: gds
+	signoff sim signoff/frontend.toml startup --corner ss,ss_res_low --samples 40 --at temp=-40 --out build/signoff/frontend.sim.startup_mc
 
-# Each half keeps its own folder, since signoff sim empties the one it writes
+gradient: $(VENV)/installed
+	signoff sim signoff/frontend.toml gradient --schematic --out build/signoff/frontend.sim.gradient
+
 opamp-dc: $(VENV)/installed
 	signoff sim signoff/frontend.toml opamp_dc --schematic --corner ss,tt --at vdd=1.62 --at temp=-40 --out build/signoff/frontend.sim.opamp_dc.cold
 	signoff sim signoff/frontend.toml opamp_dc --schematic --corner ff,tt --at vdd=1.98 --at temp=125 --out build/signoff/frontend.sim.opamp_dc.hot
@@ -86,6 +94,7 @@ rb-tc: $(VENV)/installed
 	signoff sim signoff/frontend.toml supply rb_tc --schematic --corner tt --at temp=-40,27,125 --at vdd=1.8 --out build/signoff/frontend.sim.rb_tc.tt
 	signoff sim signoff/frontend.toml supply --schematic --corner ff --at temp=125 --at vdd=1.62,1.8 --out build/signoff/frontend.sim.rb_tc.ff_flat
 	signoff sim signoff/frontend.toml rb_tc --schematic --corner ff --at temp=125 --at vdd=1.62,1.8 --at rb_nominal=112.628k --out build/signoff/frontend.sim.rb_tc.ff
+	signoff sim signoff/frontend.toml sweep --schematic --corner tt,ss,ff --out build/signoff/frontend.sim.sweep_flat
 	signoff sim signoff/frontend.toml sweep_rb_tc --schematic --corner tt --out build/signoff/frontend.sim.sweep_rb_tc.tt
 	signoff sim signoff/frontend.toml sweep_rb_tc --schematic --corner ss --at rb_nominal=152.336k --out build/signoff/frontend.sim.sweep_rb_tc.ss
 	signoff sim signoff/frontend.toml sweep_rb_tc --schematic --corner ff --at rb_nominal=112.628k --out build/signoff/frontend.sim.sweep_rb_tc.ff

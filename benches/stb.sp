@@ -1,5 +1,5 @@
 * stb: return ratio of the PTAT bias loop, double injection at the mirror's gate line
-.option gminsteps=0
+.option gminsteps=0 keepopinfo
 VDD vdd 0 {vdd}
 VD0 d0 0 {vdd}
 VD1 d1 0 0
@@ -43,19 +43,35 @@ op
 let offset_mv = (v(e1) - v(rt)) * 1e3
 let headroom_v = v(vdd) - v(rt)
 print offset_mv headroom_v
-echo offset_mv headroom_v > operating_point.txt
-echo $&offset_mv $&headroom_v >> operating_point.txt
+echo analysis offset_mv headroom_v > operating_point.txt
+echo op $&offset_mv $&headroom_v >> operating_point.txt
 
-* inject voltage, then current
+* inject voltage
+* Each AC run solves its own operating point, which ngspice's fallbacks can place elsewhere
+* than the one checked above, so keepopinfo keeps it and each is recorded too.
 ac dec 20 1 10g
+set voltage_run = $curplot
+setplot previous
+let offset_mv = (v(e1) - v(rt)) * 1e3
+let headroom_v = v(vdd) - v(rt)
+echo ac_voltage $&offset_mv $&headroom_v >> operating_point.txt
+setplot $voltage_run
 let v_amp = v(pg_amp)
 let v_mirror = v(pg)
+
+* inject current
 alter VINJ acmag = 0
 alter IINJ acmag = 1
 ac dec 20 1 10g
+set current_run = $curplot
+setplot previous
+let offset_mv = (v(e1) - v(rt)) * 1e3
+let headroom_v = v(vdd) - v(rt)
+echo ac_current $&offset_mv $&headroom_v >> operating_point.txt
+setplot $current_run
 
 * combine the two runs
-let t_voltage = -ac1.v_amp / ac1.v_mirror
+let t_voltage = -{$voltage_run}.v_amp / {$voltage_run}.v_mirror
 let i_mirror = -i(VINJ)
 let t_current = (1 - i_mirror) / i_mirror
 let t = (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
@@ -71,6 +87,12 @@ wrdata loop_gain.txt t_re t_im
 option reltol=1e-6
 tran 10n 40u
 meas tran before find i(VINJ) at=9.9u
+meas tran e1_before find v(e1) at=9.9u
+meas tran rt_before find v(rt) at=9.9u
+meas tran vdd_before find v(vdd) at=9.9u
+let offset_mv = (e1_before - rt_before) * 1e3
+let headroom_v = vdd_before - rt_before
+echo tran $&offset_mv $&headroom_v >> operating_point.txt
 meas tran settled avg i(VINJ) from=35u to=40u
 meas tran peak max i(VINJ) from=10.05u to=40u
 let overshoot_pct = (peak - settled) / (step + settled - before) * 100

@@ -426,7 +426,8 @@ def run_cli(*args: str, signoff_dir: Path | None = None):
     return run_module("intratherm.analysis.stb", *args, signoff_dir=signoff_dir)
 
 
-RUNNING_POINT = "offset_mv headroom_v\n-0.412 0.8731\n"
+RUNNING_POINT = ("analysis offset_mv headroom_v\nop -0.412 0.8731\nac_voltage -0.412 0.8731\n"
+                 "ac_current -0.412 0.8731\ntran -0.411 0.8731\n")
 
 
 def test_cli_reads_the_run_folder(tmp_path):
@@ -490,10 +491,28 @@ def test_operating_point_either_side_of_its_limits(tmp_path, text, accepted):
             check_operating_point(path)
 
 
+# Every analysis solves its own point, so a bad one anywhere in the file is refused
+@pytest.mark.parametrize("rows, bad_line", [
+    (("op -0.5 0.9", "ac_voltage -0.5 0.9", "ac_current 12.1 0.2", "tran -0.5 0.9"), 4),
+    (("op 12.1 0.2", "ac_voltage -0.5 0.9", "ac_current -0.5 0.9", "tran -0.5 0.9"), 2),
+    (("op -0.5 0.9", "ac_voltage -0.5 0.9", "ac_current -0.5 0.9", "tran -0.5 0.29"), 5),
+])
+def test_every_analysis_point_is_checked_first_or_last(tmp_path, rows, bad_line):
+    path = tmp_path / "operating_point.txt"
+    path.write_text("analysis offset_mv headroom_v\n" + "\n".join(rows) + "\n")
+    with pytest.raises(LoopGainFileError, match=f"line {bad_line}: .*not the running loop"):
+        check_operating_point(path)
+
+
+def test_every_analysis_point_is_returned(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    path.write_text(RUNNING_POINT)
+    assert check_operating_point(path) == [(-0.412, 0.8731)] * 3 + [(-0.411, 0.8731)]
+
+
 @pytest.mark.parametrize("text, problem", [
     ("", "empty file"),
-    ("offset_mv headroom_v\n", "0 rows"),
-    ("offset_mv headroom_v\n0.1 0.8\n0.2 0.8\n", "2 rows"),
+    ("offset_mv headroom_v\n", "header only"),
     ("offset_mv\n0.1\n", "missing column headroom_v"),
     ("offset_mv headroom_v\n0.1 nan\n", "not a finite number"),
     ("offset_mv headroom_v\n0.1mV 0.8\n", "not a number"),

@@ -108,24 +108,28 @@ def read_loop_gain(path: str | Path) -> LoopGain:
 
 
 
-def check_operating_point(path: str | Path) -> tuple[float, float]:
-    """Offset and headroom of the bench's operating point, refused unless it is the running loop.
+def check_operating_point(path: str | Path) -> list[tuple[float, float]]:
+    """Offset and headroom of every operating point the bench solved, refused unless each is
+    the running loop.
 
     A loop solved at another point (Rb's top near VDD, inputs apart) has a return ratio that
     says nothing about the running loop, so its margins must not be judged.
     """
     path = Path(path)
     numbers, table = read_columns(path, OPERATING_POINT_COLUMNS, LoopGainFileError)
-    if len(numbers) != 1:
-        raise LoopGainFileError(f"{path}: {len(numbers)} rows, exactly one operating point needed")
-    offset_mv, headroom_v = (float(value) for value in table[0])
-    if abs(offset_mv) > OFFSET_LIMIT_MV:
-        raise LoopGainFileError(f"{path}: the op-amp's inputs are {offset_mv:.4g} mV apart, more "
-                                f"than {OFFSET_LIMIT_MV:g} mV: not the running loop")
-    if headroom_v < HEADROOM_LIMIT_V:
-        raise LoopGainFileError(f"{path}: Rb's top is {headroom_v:.4g} V below VDD, less than "
-                                f"{HEADROOM_LIMIT_V:g} V: not the running loop")
-    return offset_mv, headroom_v
+    if not numbers:
+        raise LoopGainFileError(f"{path}: no operating point, the file has its header only")
+    points = []
+    for number, (offset_mv, headroom_v) in zip(numbers, table):
+        if abs(offset_mv) > OFFSET_LIMIT_MV:
+            raise LoopGainFileError(f"{path}: line {number}: the op-amp's inputs are "
+                                    f"{offset_mv:.4g} mV apart, more than {OFFSET_LIMIT_MV:g} mV: "
+                                    f"not the running loop")
+        if headroom_v < HEADROOM_LIMIT_V:
+            raise LoopGainFileError(f"{path}: line {number}: Rb's top is {headroom_v:.4g} V below "
+                                    f"VDD, less than {HEADROOM_LIMIT_V:g} V: not the running loop")
+        points.append((float(offset_mv), float(headroom_v)))
+    return points
 
 
 def unity_crossings(loop: LoopGain) -> list[Crossing]:
