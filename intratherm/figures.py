@@ -3,17 +3,28 @@ from __future__ import annotations
 
 import argparse
 import csv
+import hashlib
+import json
 import math
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+from typing import TYPE_CHECKING, Callable
 
 import numpy as np
 
 from .analysis.command import fail
-from .analysis.sweep import DEM_STATES, SWEEP_FILE, Sweep, SweepFileError, dem_average, read_sweep
+from .analysis.sweep import (DEM_STATES, SWEEP_FILE, ZERO_CELSIUS_K, Sweep, SweepFileError,
+                             dem_average, fit_through_origin, nonlinearity, read_sweep)
 from .analysis.sweep import figures as sweep_figures
+
+if TYPE_CHECKING:
+    from matplotlib.figure import Figure
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORT_FILE = "report.json"
 
 PLOT_CORNERS = ("tt", "ss", "ff")
 KNOWN_CORNERS = ("tt", "ss", "ff", "ff_res_high", "ss_res_low")
@@ -35,6 +46,9 @@ FIGURE_LINE = re.compile(r"(?P<name>(?:dvbe|vbe)_(?P<state>\d+)_mv|dvbe_mv)\s*=\
 MEASURE_LINE = re.compile(r"(?:dvbe|vbe)_\d+\s*=\s*\S+\s+from=\s*\S+\s+to=\s*\S+")
 SAMPLE_FOLDER = re.compile(rf"{MC_CORNER}_{DEM_TEMP}_sample_(?P<index>.*)")
 
+CAPTION_POINTS = 6.5
+CAPTION_INCHES = 0.22
+
 
 class FiguresError(Exception):
     """A run file is missing, garbled or incomplete: no figure can be made from it."""
@@ -45,6 +59,21 @@ class DemRun:
     dvbe_mv: np.ndarray   # (DEM_STATES,)
     vbe_mv: np.ndarray    # (DEM_STATES,)
     average_mv: float     # the bench's own DEM average of dVBE
+
+
+@dataclass(frozen=True)
+class Departure:
+    sample: int
+    state: int
+    mv: float             # |dVBE of the state - the sample's DEM average|
+
+
+@dataclass(frozen=True)
+class RunOrigin:
+    folder: Path
+    report: bool                 # the folder holds a sign-off report
+    inputs: int                  # files the report hashes
+    changed: tuple[str, ...]     # of them, those that differ from the commit or the build
 
 
 @dataclass(frozen=True)
@@ -123,8 +152,8 @@ def read_dem_corners(run_folder: Path, corners: tuple[str, ...]) -> dict[str, De
             for corner in corners}
 
 
-def read_samples(run_folder: Path, expected: int = MC_SAMPLES) -> np.ndarray:
-    """The DEM-averaged dVBE of the Monte Carlo samples 1 to expected, in mV."""
+def read_sample_runs(run_folder: Path, expected: int = MC_SAMPLES) -> dict[int, DemRun]:
+    """The dem bench's logs of the Monte Carlo samples 1 to expected, by sample number."""
     folder = Path(run_folder) / "spec" / "dem"
     if not folder.is_dir():
         raise FiguresError(f"{folder}: missing folder")
@@ -149,8 +178,32 @@ def read_samples(run_folder: Path, expected: int = MC_SAMPLES) -> np.ndarray:
         if extra:
             found += f", unexpected {', '.join(map(str, extra))}"
         raise FiguresError(found)
-    return np.array([read_dem_log(folder / f"{MC_CORNER}_{DEM_TEMP}_sample_{k}" / "run.log").average_mv
-                     for k in range(1, expected + 1)])
+    return {k: read_dem_log(folder / f"{MC_CORNER}_{DEM_TEMP}_sample_{k}" / "run.log")
+            for k in range(1, expected + 1)}
+
+
+def read_samples(run_folder: Path, expected: int = MC_SAMPLES) -> np.ndarray:
+    """The DEM-averaged dVBE of the Monte Carlo samples 1 to expected, in mV."""
+    runs = read_sample_runs(run_folder, expected)
+    return np.array([run.average_mv for run in runs.values()])
+
+
+def largest_departures(runs: dict[int, DemRun]) -> list[Departure]:
+    """The state of each sample furthest from the sample's DEM average, the first of equals."""
+    departures = []
+    for sample, run in runs.items():
+        distance = np.abs(run.dvbe_mv - run.average_mv)
+        state = int(np.argmax(distance))
+        departures.append(Departure(sample=sample, state=state, mv=float(distance[state])))
+    return departures
+
+
+def greatest_and_median(departures: list[Departure]) -> tuple[Departure, float]:
+    """The greatest departure over the samples, the lowest sample of equals, and the median."""
+    if not departures:
+        raise FiguresError("no mismatch sample to take the DEM states from")
+    greatest = min(departures, key=lambda departure: (-departure.mv, departure.sample))
+    return greatest, float(np.median([departure.mv for departure in departures]))
 
 
 def spread(samples_mv: np.ndarray) -> tuple[float, float]:
@@ -179,6 +232,27 @@ def quoted_values(sweep: Sweep, where: str) -> dict[str, float]:
         return sweep_figures(sweep)
     except (SweepFileError, ValueError) as error:
         raise FiguresError(f"{where}: {error}") from None
+
+
+def residuals_uv(sweep: Sweep) -> np.ndarray:
+    """DEM-averaged dVBE less its least-squares line through the origin (T in kelvin), in uV.
+
+    The line is the one that the linearity row judges.
+    """
+    temp_k = sweep.temp_c + ZERO_CELSIUS_K
+    dvbe = dem_average(sweep.dvbe_v)
+    try:
+        slope = fit_through_origin(temp_k, dvbe)
+    except ValueError as error:
+        raise FiguresError(str(error)) from None
+    return 1e6 * (dvbe - slope * temp_k)
+
+
+def residual_corners(run_folder: Path, corners: tuple[str, ...]) -> tuple[str, ...]:
+    """The corners asked for, then every other known corner that the run swept."""
+    swept = [corner for corner in KNOWN_CORNERS
+             if corner not in corners and (run_folder / "spec" / "sweep" / corner).is_dir()]
+    return corners + tuple(swept)
 
 
 def parse_where(where: str, context: str) -> tuple[str | None, dict[str, float]]:
@@ -294,6 +368,21 @@ def dem_table(runs: dict[str, DemRun]) -> str:
     return markdown_table(header, rows)
 
 
+def departure_table(departures: list[Departure], runs: dict[int, DemRun]) -> str:
+    header = ["sample", "DEM average (mV)", "furthest state", "its distance from the average (mV)"]
+    rows = [[str(departure.sample), f"{runs[departure.sample].average_mv:.4f}", str(departure.state),
+             f"{departure.mv:.4f}"] for departure in departures]
+    return markdown_table(header, rows)
+
+
+def departure_summary(departures: list[Departure]) -> str:
+    greatest, median = greatest_and_median(departures)
+    header = ["over the samples", "distance of the furthest state (mV)", "sample", "state"]
+    rows = [["greatest", f"{greatest.mv:.4f}", str(greatest.sample), str(greatest.state)],
+            [f"median of the {len(departures)} samples' largest", f"{median:.4f}", "", ""]]
+    return markdown_table(header, rows)
+
+
 def spec_table(summaries: list[RowSummary]) -> str:
     header = ["row", "least", "at", "nominal", "greatest", "at", "unit"]
     rows = []
@@ -305,8 +394,85 @@ def spec_table(summaries: list[RowSummary]) -> str:
     return markdown_table(header, rows)
 
 
-def plot_sweeps(sweeps: dict[str, Sweep], path: Path) -> None:
-    Figure, FigureCanvasAgg = _matplotlib()
+def commit_label(head: str, porcelain: str) -> str:
+    """The commit as a caption names it, marked when `git status --porcelain` lists a tracked change."""
+    changed = [line for line in porcelain.splitlines() if line.strip() and not line.startswith("??")]
+    return f"{head} + local changes" if changed else head
+
+
+def checkout_state(root: Path = ROOT) -> tuple[str, str]:
+    """The short commit of HEAD and the output of `git status --porcelain` in root."""
+    head = _git(root, "rev-parse", "--short", "HEAD").strip()
+    return head, _git(root, "status", "--porcelain")
+
+
+def committed_reader(root: Path = ROOT) -> Callable[[str], bytes | None]:
+    """A reader of files as HEAD holds them, or as built for files that git does not track."""
+    tracked = set(_git(root, "ls-files", "-z").split("\0"))
+
+    def read(relative: str) -> bytes | None:
+        if relative in tracked:
+            done = subprocess.run(["git", "-C", str(root), "show", f"HEAD:{relative}"],
+                                  capture_output=True, timeout=60)
+            return done.stdout if done.returncode == 0 else None
+        try:
+            return (root / relative).read_bytes()
+        except OSError:
+            return None
+    return read
+
+
+def read_report_inputs(run_folder: Path) -> dict[str, str] | None:
+    """The SHA-256 of every input that the sign-off report of the run lists, or None without a report."""
+    path = Path(run_folder) / REPORT_FILE
+    if not path.exists():
+        return None
+    try:
+        inputs = json.loads(_read_text(path))["inputs"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise FiguresError(f"{path}: no inputs object in the sign-off report") from None
+    if not isinstance(inputs, dict) or not all(isinstance(value, str) for value in inputs.values()):
+        raise FiguresError(f"{path}: the inputs object does not map files to hashes")
+    return inputs
+
+
+def changed_inputs(inputs: dict[str, str], read: Callable[[str], bytes | None]) -> tuple[str, ...]:
+    """The inputs whose content, as read, no longer has the hash the report gives."""
+    changed = []
+    for relative, digest in inputs.items():
+        content = read(relative)
+        if content is None or hashlib.sha256(content).hexdigest() != digest:
+            changed.append(relative)
+    return tuple(changed)
+
+
+def run_origin(run_folder: Path, read: Callable[[str], bytes | None] | None = None) -> RunOrigin:
+    inputs = read_report_inputs(run_folder)
+    if inputs is None:
+        return RunOrigin(folder=Path(run_folder), report=False, inputs=0, changed=())
+    return RunOrigin(folder=Path(run_folder), report=True, inputs=len(inputs),
+                     changed=changed_inputs(inputs, read or committed_reader()))
+
+
+def caption(command: str, commit: str, origin: RunOrigin) -> str:
+    """The line under a plot that names the command, the run and the commit."""
+    if not origin.report:
+        return f"{command} on the run in {origin.folder}, commit {commit}"
+    text = f"{command} on the make signoff run, commit {commit}"
+    if origin.changed:
+        text += f", {len(origin.changed)} of the run's {origin.inputs} inputs changed since the run"
+    return text
+
+
+def add_caption(figure, text: str) -> None:
+    """Write the caption along the lower edge, clear of the constrained layout."""
+    height = figure.get_figheight()
+    figure.get_layout_engine().set(rect=(0, CAPTION_INCHES / height, 1, 1 - CAPTION_INCHES / height))
+    figure.text(0.01, 0.04 / height, text, fontsize=CAPTION_POINTS, color="0.35", ha="left", va="bottom")
+
+
+def plot_sweeps(sweeps: dict[str, Sweep], path: Path, caption_text: str) -> Figure:
+    Figure, FigureCanvasAgg = matplotlib_classes()
     figure = Figure(figsize=(10, 4.2), layout="constrained")
     FigureCanvasAgg(figure)
     vbe_axes, dvbe_axes = figure.subplots(1, 2)
@@ -321,11 +487,37 @@ def plot_sweeps(sweeps: dict[str, Sweep], path: Path) -> None:
         axes.set_xlabel("temperature (°C)")
         axes.grid(True, alpha=0.3)
         axes.legend(title="corner")
+    add_caption(figure, caption_text)
     figure.savefig(path, dpi=150)
+    return figure
 
 
-def plot_samples(samples_mv: np.ndarray, path: Path) -> None:
-    Figure, FigureCanvasAgg = _matplotlib()
+def plot_residuals(sweeps: dict[str, Sweep], path: Path, caption_text: str) -> Figure:
+    Figure, FigureCanvasAgg = matplotlib_classes()
+    figure = Figure(figsize=(7, 4.2), layout="constrained")
+    FigureCanvasAgg(figure)
+    axes = figure.subplots()
+    for corner, sweep in sweeps.items():
+        try:
+            linearity = nonlinearity(sweep.temp_c, dem_average(sweep.dvbe_v))
+        except ValueError as error:
+            raise FiguresError(f"sweep at {corner}: {error}") from None
+        axes.plot(sweep.temp_c, residuals_uv(sweep), marker=".",
+                  label=f"{corner}, {linearity.pct:.3f} % of full scale")
+    axes.axhline(0.0, color="black", linewidth=0.8)
+    axes.set_xlabel("temperature (°C)")
+    axes.set_ylabel(r"residual of $\Delta V_\mathrm{BE}$ (µV)")
+    axes.set_title(r"DEM-averaged $\Delta V_\mathrm{BE}$ less its least-squares line through "
+                   r"0 K", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(title="corner, largest residual")
+    add_caption(figure, caption_text)
+    figure.savefig(path, dpi=150)
+    return figure
+
+
+def plot_samples(samples_mv: np.ndarray, path: Path, caption_text: str) -> Figure:
+    Figure, FigureCanvasAgg = matplotlib_classes()
     mean, relative_sigma = spread(samples_mv)
     figure = Figure(figsize=(6, 4.2), layout="constrained")
     FigureCanvasAgg(figure)
@@ -339,10 +531,12 @@ def plot_samples(samples_mv: np.ndarray, path: Path) -> None:
     axes.set_xlabel(r"DEM-averaged $\Delta V_\mathrm{BE}$ (mV)")
     axes.set_ylabel("samples")
     axes.ticklabel_format(axis="x", useOffset=False)
+    add_caption(figure, caption_text)
     figure.savefig(path, dpi=150)
+    return figure
 
 
-def _matplotlib():
+def matplotlib_classes():
     # Import here so that the tables need only the base install
     try:
         from matplotlib.backends.backend_agg import FigureCanvasAgg
@@ -367,6 +561,18 @@ def _format(value: float) -> str:
     return f"{value:.6g}"
 
 
+def _git(root: Path, *args: str) -> str:
+    try:
+        done = subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True,
+                              timeout=60)
+    except OSError as problem:
+        raise FiguresError(f"cannot run git to name the commit: {problem}; give it with --commit") from None
+    if done.returncode != 0:
+        raise FiguresError(f"git {' '.join(args)} failed in {root}: {done.stderr.strip()}; "
+                           f"give the commit with --commit")
+    return done.stdout
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m intratherm.figures",
@@ -374,34 +580,56 @@ def main(argv: list[str] | None = None) -> int:
                     "its tables in Markdown. Exit status 1, with the reason on stderr, when a "
                     "figure cannot be made.")
     parser.add_argument("run", type=Path, help="the run folder, e.g. build/signoff/frontend")
-    parser.add_argument("out", type=Path, help="folder for vbe_dvbe.png and dvbe_mc.png")
+    parser.add_argument("out", type=Path,
+                        help="folder for vbe_dvbe.png, dvbe_residual.png and dvbe_mc.png")
     parser.add_argument("--corners", default=",".join(PLOT_CORNERS),
-                        help="corners of the plots and of the first two tables (default: %(default)s)")
+                        help="corners of the plots and of the first two tables; the residual "
+                             "plot adds every other corner that the run swept (default: %(default)s)")
     parser.add_argument("--samples", type=int, default=MC_SAMPLES,
                         help="Monte Carlo samples expected at tt, 27 C (default: %(default)s)")
+    parser.add_argument("--command", default="python -m intratherm.figures",
+                        help="the command that the plots' caption names (default: %(default)s)")
+    parser.add_argument("--commit",
+                        help="the commit that the caption names (default: git's HEAD, marked "
+                             "+ local changes when a tracked file has changed)")
     args = parser.parse_args(argv)
     corners = tuple(corner for corner in args.corners.split(",") if corner)
 
     try:
-        for folder, role in ((args.run, "run"), (args.out, "output")):
-            if not folder.is_dir():
-                raise FiguresError(f"{folder}: {role} folder missing")
+        if not args.run.is_dir():
+            raise FiguresError(f"{args.run}: run folder missing, make signoff writes "
+                               f"build/signoff/frontend")
+        if not args.out.is_dir():
+            raise FiguresError(f"{args.out}: output folder missing")
         if not corners:
             raise FiguresError("no corner given")
+
+        # Name the run and the commit
+        commit = args.commit or commit_label(*checkout_state())
+        origin = run_origin(args.run)
+        caption_text = caption(args.command, commit, origin)
+        print(f"figures: caption \"{caption_text}\"", file=sys.stderr)
+        if origin.changed:
+            print(f"figures: inputs changed since the run: {', '.join(origin.changed)}", file=sys.stderr)
 
         # Read the run
         print(f"figures: reading {args.run}", file=sys.stderr)
         sweeps = read_sweeps(args.run, corners)
+        residual_sweeps = read_sweeps(args.run, residual_corners(args.run, corners))
         dem_runs = read_dem_corners(args.run, corners)
-        samples = read_samples(args.run, args.samples)
+        sample_runs = read_sample_runs(args.run, args.samples)
+        samples = np.array([run.average_mv for run in sample_runs.values()])
+        departures = largest_departures(sample_runs)
         summaries = summarize(read_values(args.run / "spec" / "values.csv"))
-        tables = [sweep_table(sweeps), dem_table(dem_runs), spec_table(summaries)]
+        tables = [sweep_table(sweeps), dem_table(dem_runs), departure_table(departures, sample_runs),
+                  departure_summary(departures), spec_table(summaries)]
 
         # Draw the plots
         for name, draw, data in (("vbe_dvbe.png", plot_sweeps, sweeps),
+                                 ("dvbe_residual.png", plot_residuals, residual_sweeps),
                                  ("dvbe_mc.png", plot_samples, samples)):
             try:
-                draw(data, args.out / name)
+                draw(data, args.out / name, caption_text)
             except OSError as problem:
                 raise FiguresError(f"{args.out / name}: cannot write: {problem}") from None
             print(f"figures: wrote {args.out / name}", file=sys.stderr)

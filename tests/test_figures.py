@@ -1,6 +1,8 @@
 """Datasheet plots and tables."""
 from __future__ import annotations
 
+import hashlib
+import json
 import shutil
 import subprocess
 import sys
@@ -9,10 +11,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from intratherm.analysis.sweep import read_sweep
 from intratherm.figures import (
-    FiguresError, dem_table, main, plot_samples, plot_sweeps, quoted_values, read_dem_corners,
-    read_dem_log, read_samples, read_sweeps, read_values, spec_table, spread, summarize,
-    sweep_table)
+    DemRun, FiguresError, RunOrigin, caption, changed_inputs, commit_label, dem_table,
+    departure_summary, departure_table, greatest_and_median, largest_departures, main,
+    plot_residuals, plot_samples, plot_sweeps, quoted_values, read_dem_corners, read_dem_log,
+    read_report_inputs, read_sample_runs, read_samples, read_sweeps, read_values,
+    residual_corners, residuals_uv, run_origin, spec_table, spread, summarize, sweep_table)
 
 # Expected values are worked by hand in cases/README.md
 from tests.conftest import ROOT
@@ -29,6 +34,7 @@ HAND_VBE_MEAN_MV = 3856.0 / 6
 SAMPLES_MV = [42.0, 42.1, 42.5]
 SAMPLES_MEAN_MV = 42.2
 SAMPLES_SIGMA_OVER_MEAN = 0.0062695528698
+CAPTION = "make figures on the run in tests/cases/figures_run, commit c69651c"
 
 
 @pytest.fixture
@@ -38,7 +44,7 @@ def run_copy(tmp_path):
 
 
 def run_main(capsys, *args):
-    status = main([str(arg) for arg in args])
+    status = main([str(arg) for arg in args] + ["--commit", "c69651c"])
     captured = capsys.readouterr()
     return status, captured.out, captured.err
 
@@ -171,6 +177,144 @@ def test_a_garbled_sweep_is_refused(run_copy):
         read_sweeps(run_copy, CORNERS)
 
 
+# Residuals of the DEM-averaged dVBE
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_straight_sweeps_leave_no_residual(corner):
+    residuals = residuals_uv(read_sweeps(RUN, (corner,))[corner])
+    print(f"{corner}: largest residual {abs(residuals).max():.2e} uV")
+    assert residuals == pytest.approx(np.zeros(3), abs=1e-4)
+
+
+def test_residual_of_the_hand_dip():
+    sweep = read_sweep(CASES / "sweep_hand_dip.txt")
+    residuals = dict(zip(sweep.temp_c.tolist(), residuals_uv(sweep)))
+    assert residuals[25.0] == pytest.approx(-974.377867655, rel=1e-8)
+    assert residuals[125.0] == pytest.approx(0.085937053 * 398.15, rel=1e-6)
+
+
+def test_residual_plot_takes_every_swept_corner(run_copy):
+    assert residual_corners(RUN, ("tt",)) == ("tt", "ss")
+    assert residual_corners(RUN, ("ss", "tt")) == ("ss", "tt")
+    shutil.copytree(run_copy / "spec/sweep/tt", run_copy / "spec/sweep/ff_res_high")
+    assert residual_corners(run_copy, CORNERS) == ("tt", "ss", "ff_res_high")
+
+
+# DEM states of the mismatch samples
+
+HAND_DEPARTURES = [(1, 0, 0.4), (2, 1, 0.5), (3, 5, 0.6)]
+
+
+def as_tuples(departures):
+    return [(departure.sample, departure.state, pytest.approx(departure.mv, abs=1e-9))
+            for departure in departures]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["greatest_last", "greatest_first"])
+def test_greatest_state_departure_in_both_orders(order):
+    runs = dict(list(read_sample_runs(RUN, expected=3).items())[::order])
+    departures = largest_departures(runs)
+    assert as_tuples(departures) == HAND_DEPARTURES[::order]
+    greatest, median = greatest_and_median(departures)
+    print(f"greatest {greatest.mv:.4f} mV, sample {greatest.sample}, state {greatest.state}; "
+          f"median {median:.4f} mV")
+    assert (greatest.sample, greatest.state) == (3, 5)
+    assert greatest.mv == pytest.approx(0.6, abs=1e-9)
+    assert median == pytest.approx(0.5, abs=1e-9)
+
+
+def test_equal_departures_name_the_first_state_and_sample():
+    states = np.array([41.8, 42.2, 42.0, 42.0, 42.0, 42.0])
+    run = DemRun(dvbe_mv=states, vbe_mv=np.full(6, 640.0), average_mv=42.0)
+    departures = largest_departures({7: run, 4: run})
+    assert [(departure.sample, departure.state) for departure in departures] == [(7, 0), (4, 0)]
+    assert greatest_and_median(departures)[0].sample == 4
+
+
+def test_departure_tables_of_the_hand_case():
+    runs = read_sample_runs(RUN, expected=3)
+    departures = largest_departures(runs)
+    table = departure_table(departures, runs).splitlines()
+    assert table[0] == "| sample | DEM average (mV) | furthest state | its distance from the average (mV) |"
+    assert table[2:] == ["| 1 | 42.0000 | 0 | 0.4000 |", "| 2 | 42.1000 | 1 | 0.5000 |",
+                         "| 3 | 42.5000 | 5 | 0.6000 |"]
+    summary = departure_summary(departures).splitlines()
+    assert summary[0] == "| over the samples | distance of the furthest state (mV) | sample | state |"
+    assert summary[2] == "| greatest | 0.6000 | 3 | 5 |"
+    assert summary[3] == "| median of the 3 samples' largest | 0.5000 |  |  |"
+
+
+def test_no_sample_gives_no_departure():
+    with pytest.raises(FiguresError, match="no mismatch sample"):
+        greatest_and_median([])
+
+
+def test_a_garbled_sample_is_refused(run_copy):
+    shutil.copy(SPOILT / "dem_garbled.log", run_copy / "spec/dem/tt_temp_27_sample_2/run.log")
+    with pytest.raises(FiguresError, match=r"sample_2/run.log: line \d+: dvbe_3_mv: '4x.5'"):
+        read_sample_runs(run_copy, expected=3)
+
+
+def test_a_sample_missing_from_the_departures_is_refused(run_copy):
+    shutil.rmtree(run_copy / "spec/dem/tt_temp_27_sample_3")
+    with pytest.raises(FiguresError, match="2 samples in .*, 3 expected, missing 3$"):
+        read_sample_runs(run_copy, expected=3)
+
+
+# Captions
+
+@pytest.mark.parametrize("porcelain, expected", [
+    ("", "c69651c"),
+    ("?? notes.txt\n?? build/\n", "c69651c"),
+    (" M intratherm/figures.py\n", "c69651c + local changes"),
+    ("M  README.md\n?? notes.txt\n", "c69651c + local changes"),
+    (" D doc/floorplan.png\n", "c69651c + local changes"),
+], ids=["clean", "untracked_only", "modified", "staged", "deleted"])
+def test_commit_label_marks_tracked_changes_only(porcelain, expected):
+    assert commit_label("c69651c", porcelain) == expected
+
+
+def make_report(folder: Path, inputs: dict[str, bytes]) -> dict[str, str]:
+    hashes = {name: hashlib.sha256(content).hexdigest() for name, content in inputs.items()}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": hashes}))
+    return hashes
+
+
+def test_changed_inputs_are_those_whose_hash_moved():
+    hashes = {name: hashlib.sha256(content).hexdigest()
+              for name, content in {"a.sp": b"one", "b.sp": b"two", "c.gds": b"three"}.items()}
+    now = {"a.sp": b"one", "b.sp": b"two, edited"}
+    assert changed_inputs(hashes, now.get) == ("b.sp", "c.gds")
+
+
+def test_caption_of_a_sign_off_run(tmp_path):
+    run = tmp_path / "frontend"
+    make_report(run, {"a.sp": b"one", "b.sp": b"two"})
+    same = run_origin(run, {"a.sp": b"one", "b.sp": b"two"}.get)
+    moved = run_origin(run, {"a.sp": b"one", "b.sp": b"edited"}.get)
+    assert caption("make figures", "c69651c", same) == "make figures on the make signoff run, commit c69651c"
+    assert caption("make figures", "c69651c + local changes", moved) == (
+        "make figures on the make signoff run, commit c69651c + local changes, "
+        "1 of the run's 2 inputs changed since the run")
+
+
+def test_caption_of_a_run_without_a_report():
+    origin = run_origin(RUN)
+    assert origin == RunOrigin(folder=RUN, report=False, inputs=0, changed=())
+    assert caption("make figures", "c69651c", RunOrigin(Path("tests/cases/figures_run"), False, 0, ())) \
+        == CAPTION
+
+
+def test_a_report_without_inputs_is_refused(tmp_path):
+    (tmp_path / "report.json").write_text('{"verdict": "OPEN"}')
+    with pytest.raises(FiguresError, match="no inputs object"):
+        read_report_inputs(tmp_path)
+    (tmp_path / "report.json").write_text('{"inputs": {"a.sp": 3}}')
+    with pytest.raises(FiguresError, match="does not map files to hashes"):
+        read_report_inputs(tmp_path)
+
+
 # Specification values
 
 def summaries_by_row(entries):
@@ -247,14 +391,26 @@ def assert_png(path: Path):
     assert path.stat().st_size > 10_000
 
 
+def figure_texts(figure):
+    return [text.get_text() for text in figure.texts]
+
+
 def test_plot_of_the_sweeps(tmp_path):
-    plot_sweeps(read_sweeps(RUN, CORNERS), tmp_path / "vbe_dvbe.png")
+    figure = plot_sweeps(read_sweeps(RUN, CORNERS), tmp_path / "vbe_dvbe.png", CAPTION)
     assert_png(tmp_path / "vbe_dvbe.png")
+    assert figure_texts(figure) == [CAPTION]
+
+
+def test_plot_of_the_residuals(tmp_path):
+    figure = plot_residuals(read_sweeps(RUN, CORNERS), tmp_path / "dvbe_residual.png", CAPTION)
+    assert_png(tmp_path / "dvbe_residual.png")
+    assert figure_texts(figure) == [CAPTION]
 
 
 def test_histogram_of_the_samples(tmp_path):
-    plot_samples(read_samples(RUN, expected=3), tmp_path / "dvbe_mc.png")
+    figure = plot_samples(read_samples(RUN, expected=3), tmp_path / "dvbe_mc.png", CAPTION)
     assert_png(tmp_path / "dvbe_mc.png")
+    assert figure_texts(figure) == [CAPTION]
 
 
 NO_MATPLOTLIB = """
@@ -265,7 +421,7 @@ from intratherm import figures
 run = Path(sys.argv[1])
 print(figures.spec_table(figures.summarize(figures.read_values(run / "spec/values.csv"))))
 try:
-    figures.plot_samples(figures.read_samples(run, expected=3), Path(sys.argv[2]))
+    figures.plot_samples(figures.read_samples(run, expected=3), Path(sys.argv[2]), "caption")
 except figures.FiguresError as error:
     print(error)
 """
@@ -284,16 +440,19 @@ def test_tables_need_no_matplotlib_and_plots_say_so(tmp_path):
 # Command line
 
 def test_command_on_the_case_run(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "intratherm.figures", str(RUN), str(tmp_path),
-                           "--corners", "tt,ss", "--samples", "3"],
+    done = subprocess.run([sys.executable, "-m", "intratherm.figures", "tests/cases/figures_run",
+                           str(tmp_path), "--corners", "tt,ss", "--samples", "3",
+                           "--command", "make figures", "--commit", "c69651c"],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
     tables = done.stdout.strip().split("\n\n")
     assert [table.splitlines()[0].split(" | ")[0] for table in tables] == \
-        ["| corner", "| DEM state", "| row"]
-    assert "figures: wrote" in done.stderr
-    assert_png(tmp_path / "vbe_dvbe.png")
-    assert_png(tmp_path / "dvbe_mc.png")
+        ["| corner", "| DEM state", "| sample", "| over the samples", "| row"]
+    assert f'figures: caption "{CAPTION}"' in done.stderr
+    assert "| greatest | 0.6000 | 3 | 5 |" in tables[3]
+    for name in ("vbe_dvbe.png", "dvbe_residual.png", "dvbe_mc.png"):
+        assert f"figures: wrote {tmp_path / name}" in done.stderr
+        assert_png(tmp_path / name)
 
 
 @pytest.mark.parametrize("spoil, problem", [
@@ -304,7 +463,11 @@ def test_command_on_the_case_run(tmp_path):
      "'4x.5' is not a number"),
     (lambda run: shutil.copy(SPOILT / "values_garbled.csv", run / "spec/values.csv"),
      "'5.0x' is not a number"),
-], ids=["no_run_folder", "no_values", "no_dem_log", "garbled_dem_log", "garbled_values"])
+    (lambda run: shutil.copy(SPOILT / "dem_garbled.log", run / "spec/dem/tt_temp_27_sample_1/run.log"),
+     "sample_1/run.log: line"),
+    (lambda run: (run / "report.json").write_text("{}"), "no inputs object"),
+], ids=["no_run_folder", "no_values", "no_dem_log", "garbled_dem_log", "garbled_values",
+        "garbled_sample", "report_without_inputs"])
 def test_command_fails_loudly(run_copy, tmp_path, capsys, spoil, problem):
     out_folder = tmp_path / "out"
     out_folder.mkdir()

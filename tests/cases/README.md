@@ -488,8 +488,19 @@ more than the test's relative 1e-9.
 
 ### Monte Carlo samples: the hand calculation
 
-`tt_temp_27_sample_1` to `_3` average 42.0, 42.1 and 42.5 mV, each from six states offset
-by −0.3, +0.3, −0.1, +0.1, −0.2 and +0.2 mV.
+`tt_temp_27_sample_1` to `_3` average 42.0, 42.1 and 42.5 mV. The six states of each sample
+are offset from its average by these amounts, which sum to zero:
+
+| sample | state 0 | state 1 | state 2 | state 3 | state 4 | state 5 | largest departure |
+|---|---|---|---|---|---|---|---|
+| 1 | −0.4 mV | +0.3 mV | −0.1 mV | +0.1 mV | −0.1 mV | +0.2 mV | 0.4 mV, state 0 |
+| 2 | −0.2 mV | +0.5 mV | −0.1 mV | +0.1 mV | −0.3 mV | 0 | 0.5 mV, state 1 |
+| 3 | −0.3 mV | +0.2 mV | −0.1 mV | −0.2 mV | −0.2 mV | +0.6 mV | 0.6 mV, state 5 |
+
+The greatest departure over the samples is 0.6 mV, at sample 3, state 5, and the median of
+the three is 0.5 mV. The greatest comes last in the file's order and first when the test
+reverses the samples, and it lies in the last state of its sample where sample 1's lies
+in the first. A signed offset in place of its magnitude names state 1 of sample 1.
 
     mean = 126.6 / 3 = 42.2 mV
     deviations −0.2, −0.1, +0.3 mV, squares summing to 0.14 mV²
@@ -498,6 +509,16 @@ by −0.3, +0.3, −0.1, +0.1, −0.2 and +0.2 mV.
 
 The sign-off's dvbe_spread divides by n − 1 (its 40 samples give 6.482 557 83e-5 that way).
 Dividing by n gives 0.005 119 068, which the test's relative 1e-9 refuses.
+
+### Residuals
+
+The sweeps of both corners are straight lines through 0 K, so every residual of the DEM
+average from its line is zero within the printed digits (the test allows 1e-4 µV). The
+hand value of the residual plot comes from `sweep_hand_dip.txt` above: −974.377 868 µV at
+25 °C, and −δ T_K = 0.085 937 053 µV/K · 398.15 K = 34.216 µV at 125 °C.
+
+`figures_run/` holds no sign-off report, so the plots made from it are captioned as a run
+in that folder. The caption of a sign-off run is tested on a report written by the test.
 
 ### Specification values
 
