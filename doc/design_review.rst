@@ -52,14 +52,14 @@ Review of the plan
      - ``test_xhigh_po_follows_its_card_temperature_coefficient`` (strict expected
        failure, listed below) and ``test_xhigh_po_is_flat_over_temperature_in_ngspice``.
        The ``rb_tc`` bench writes the coefficient in: the currents at 125 °C rise by 25
-       to 29 % (``make rb-tc``, commit 582aa53, datasheet).
+       to 29 % (``make rb-tc``, commit 4ed10a6, datasheet).
    * - DR-4
      - One shorted Rb segment raises the supply current to about 11 µA, far under the
        25 µA limit, so the supply row cannot catch it.
      - minor
      - Currents are not raised to catch a fault. The unit-current window catches the
        short instead.
-     - Faults ``rb_segment_shorted`` (unit-current row, caught at 0.912 µA) and
+     - Faults ``rb_segment_shorted`` (unit-current row, caught at 0.913 µA) and
        ``rb_segment_shorted_supply`` (supply row, not caught, as expected: 12.42 µA
        against 25 µA at ff, 1.8 V, 125 °C), which stands in ``signoff/pending`` with
        these numbers.
@@ -117,7 +117,7 @@ Review of the plan
        sweeps the inputs over 0.45 to 0.86 V at ss and tt, 1.62 V, −40 °C and at ff and
        tt, 1.98 V, 125 °C: the tail keeps at least 83.7 mV and the input pair at least
        87.8 mV above saturation, the offset is −0.19 to −2.21 mV and the gain 44.0 to
-       48.7 dB (commit e91b0e0, datasheet).
+       48.7 dB (commit 4ed10a6, datasheet).
 
 Second review of the plan
 -------------------------
@@ -275,16 +275,18 @@ Found while drawing the layouts
        stage, gate line). Its gain is 0.72 to 0.75 at −40 °C, 0.76 to 1.11 at tt, 1.98 V,
        125 °C and 0.78 to 1.70 at ff, 1.98 V, 125 °C over the input common mode, and
        1.05 at ff, 125 °C at the front end's own common mode (``make opamp-dc``, commit
-       e91b0e0). Where it passes 1
+       4ed10a6). Where it passes 1
        the op-amp's gain to the gate line changes sign, and with its inputs held the
        op-amp and mirror have a second solution near PG = 0.25 V.
      - moderate
      - Not fixed. The main bias loop (about 70 at tt, 27 °C) outweighs it, and the
-       stability rows judge the whole loop, extracted, at every corner. A tail bias that
+       stability rows judge the whole loop, extracted, at every corner (since LR-2 also
+       on the top cell itself). A tail bias that
        does not follow the gate line, or a first stage with better rejection of its own
        tail current, would remove it.
      - ``make opamp-dc`` prints ``bias_loop_<cm>`` at each common mode; rows
-       ``phase_margin``, ``gain_margin`` and ``bias_ripple`` on the extracted front end.
+       ``phase_margin_top`` and ``gain_margin_top`` on the whole extracted top cell, and
+       ``bias_ripple`` on the extracted front end (LR-2).
    * - LY-2
      - Once every block was extracted, a planted fault that patched only a schematic no
        longer reached its row, because the benches simulate the layout and only LVS saw
@@ -292,7 +294,7 @@ Found while drawing the layouts
      - moderate
      - Each fault now patches the schematic and the layout generator alike, so the
        faulted design is LVS-clean and the row judges it.
-     - The faults check of ``signoff run signoff/frontend.toml``, six faults.
+     - The faults check of ``signoff run signoff/frontend.toml``.
    * - LY-3
      - Under the heater's band metal 2 is the heater, so a crossing on metal 3, as the
        plan has it, would need a via through the heater.
@@ -309,7 +311,7 @@ Found while drawing the layouts
      - Not fixed. The row stays as it is, because widening it would ease a gate. The
        supply current keeps its margin (11.5 µA against 25 µA), and the plan's
        linearity estimate allows 0.25 % at 1 µA.
-     - ``make rb-tc`` (commit 582aa53, datasheet).
+     - ``make rb-tc`` (commit 4ed10a6, datasheet).
 
 Review of release 1
 -------------------
@@ -348,6 +350,118 @@ Review of release 1
        sizes the strip on Magic's count, which the row passes and the field-solve test
        must catch. Rows ``heater_resistance`` and ``area`` in ``make signoff`` at commit
        7c83dd6.
+   * - LR-2
+     - The datasheet and the build record said that every row is judged on the extracted
+       top cell. The ``stb`` bench builds its own copy of the top-level wiring from the
+       extracted cells, and the ``rb`` and ``heater`` benches run on their own cells. In
+       the review's probe, with the loop opened in the top cell's own extracted netlist,
+       the margins came out 0.9 to 2.3° and up to 3.6 dB below the bench's, least 75.96°
+       (ff, 1.98 V) and 17.79 dB (ff_res_high, 125 °C). The mutant draw below shows the same gap from the other
+       side (m08).
+     - moderate
+     - The datasheet's specification table says what each row is judged on. A command
+       bench, ``stb_top``, copies the extracted top cell, moves the second stage's two
+       fingers from the gate line to a net of their own and injects between the two, as
+       the ``stb`` bench does. Its own rows ``phase_margin_top`` and ``gain_margin_top``
+       hold the same limits at every corner and at −40, 27 and 125 °C. They give
+       75.94° (ff, 27 °C) and 17.82 dB (ff_res_high, 125 °C) least, against 77.81° and
+       19.00 dB from the ``stb`` bench. The top cell's wiring takes 0.87 to 2.31° of
+       phase margin at every point and moves the gain margin by −6.85 to +2.46 dB. The
+       step of the injected current on the whole top cell overshoots by at most 0.001 %.
+       Both benches now check the operating point of every analysis they run, because
+       an AC analysis solves its own point and a fallback can place it elsewhere. LY-1's
+       argument now rests on these rows.
+     - Rows ``phase_margin_top`` and ``gain_margin_top`` (``make signoff``, commit
+       4ed10a6), ``make stb-top``, ``tests/test_stb_top.py``. The planted fault
+       ``compensation_open_at_top_margin`` opens the capacitor in the top cell, which the
+       ``stb`` rows cannot see, and the phase_margin_top row catches it at all 15 points
+       (−14.8 to +20.4°, faults check of the same run).
+   * - LR-3
+     - Documents against the run: each DEM state departs from the average by up to
+       1.36 mV under mismatch, not "several hundred µV". The ``dem_switch_inverted``
+       fault was described as one inverted switch giving 60.7 mV, while the patch
+       inverts every tile and the run gives −42.13 mV, and
+       ``tests/test_dvbe_hand_value.py`` held the literal 60.7. Claims rested on a
+       "second simulation" that was a scratch run. A dozen figures in the sizing study
+       and this record were from older runs, and the datasheet's "about 25 % low" is 20.2
+       to 22.2 % by its own table.
+     - moderate
+     - Every figure in the datasheet, the sizing study and the build record was read
+       against the sign-off run of commit 4ed10a6 and renewed, or names its own run, or
+       says that it is a hand calculation or a scratch run that is not kept. No claim
+       rests on a scratch run. The largest state departure is printed by ``make figures``.
+       The hand-value test now holds the window against the inverted pair, the hand value
+       with its sign turned.
+     - ``test_window_refuses_the_two_steering_faults``, ``make figures`` and its tests,
+       and the next review's reading.
+   * - LR-4
+     - ``intratherm.analysis.stb`` reported a phase margin above 180° where the phase
+       leads at unity gain, and no case covered it. The ``stb`` bench checked its own
+       operating point inside the deck, and ``benches/opamp_dc.sp`` picked its least and
+       greatest figures there, with no case past a limit or in both orders.
+     - minor
+     - The phase margin is 180° less the size of the phase, so a lead is measured from
+       +180° as a lag is from −180°. The rising crossing of the bump cases, reported at
+       230.6° before, is 129.4°. The operating-point check moved into the post, which
+       reads the point of every analysis the bench runs and refuses more than 5 mV between
+       the op-amp's inputs, less than 0.3 V from Rb's top to VDD, a missing file or a
+       garbled one. The op-amp bench writes one row a common mode,
+       and ``intratherm.analysis.opamp_dc`` picks the worst of each figure.
+     - ``stb_lead_worst.txt`` and ``stb_lead_not_worst.txt`` in ``tests/cases/``, and the
+       limit and garbled-file cases of ``tests/test_stb_analysis.py`` and
+       ``tests/test_opamp_dc_analysis.py``.
+   * - LR-5
+     - Start-up under 40 mismatch samples of the extracted top cell at ss, 1.62 V,
+       −40 °C: least 0.2272 µA, mean 0.2885 µA, σ 0.0273 µA, so the 0.20 µA floor lies
+       3.24σ below the mean. At ss_res_low the least is 0.3109 µA (5.31σ).
+     - minor
+     - None needed, because the front end works at that current. The op-amp's offset sets
+       the spread, and a larger input pair would narrow it at the cost of area.
+     - ``make startup-mc`` (the same command was run at commit c69651c and reproduced
+       every figure of the review).
+   * - LR-6
+     - With Rb's card temperature coefficient written into the sweep the nonlinearity is
+       0.166, 0.159 and 0.173 % at tt, ss and ff (tt's Rb at each corner), against
+       0.127, 0.103 and 0.155 % with the simulator's flat Rb.
+     - minor
+     - None needed for the rows, because 0.3 % holds with margin. The sweep with the
+       coefficient is now a bench of its own. With each corner's own Rb it gives 0.166,
+       0.138 and 0.197 % at tt, ss and ff, against 0.129, 0.105 and 0.155 % on the same
+       schematic with flat Rb, each worst at 125 °C. DR-3 stays open in the simulator.
+     - ``make rb-tc`` (bench ``sweep_rb_tc``, commit 4ed10a6), datasheet section "Rb's
+       temperature coefficient".
+   * - Mutant
+     - Of a seeded draw of ten schematic mutants (seed 1221), one of the eight outer bias
+       PNPs at twice its size survives every row. The unit current rises by 5.6 %
+       everywhere (0.675 to 0.712 µA at the top), VBE by 1.10 to 1.89 mV, exactly PTAT,
+       and ΔVBE moves by under 7 µV.
+     - minor
+     - None. The bias ratio sets only the current level, which the calibration absorbs,
+       and the unit-current window is set by the process spread. A drawn unit that
+       differs from the schematic fails LVS of ``bias_pnp``. A row holding the unit
+       current within a few per cent of a hand value would see the mutant, but the bias
+       pair's ΔVBE across Rb is 56.8 mV at tt, 27 °C against 54.2 mV for η (kT/q) ln 8, so
+       such a hand value needs the small units' card solved as the ΔVBE test solves the
+       large ones. It is listed below as a weakness.
+     - Listed below.
+   * - Mutant
+     - One MIM unit at twice its length survives. The phase margin rises by 1.4 to 3.4°
+       and the unity gain falls by 5 to 10 %.
+     - minor
+     - None, because more capacitance only adds margin.
+     - None needed.
+   * - Mutant
+     - The compensation array on E8 instead of CC was caught only by the ripple, linearity
+       and spread rows. The phase and gain margin rows moved by exactly 0 while the loop
+       oscillated, because the ``stb`` bench builds its own copy of the top cell's wiring.
+     - moderate
+     - As LR-2: the rows ``phase_margin_top`` and ``gain_margin_top`` open the loop in the
+       extracted top cell itself.
+     - Fault ``compensation_open_at_top_margin``.
+
+The mutant rows come from a seeded draw of ten schematic mutants (seed 1221), one change to
+one device line each, judged by the specification rows on the schematic. Eight were
+caught, two of them (the heater at m = 2 and at twice its width) by the heater row alone.
 
 Listed misses
 -------------
@@ -364,3 +478,16 @@ failure the day it passes.
    * - ``tests/test_xhigh_po_tc.py::test_xhigh_po_follows_its_card_temperature_coefficient``
      - ngspice drops res_xhigh_po's temperature coefficient, because its body is a
        behavioural resistor (DR-3).
+
+Weaknesses found by probes and kept open, with no test in the suite:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Weakness
+     - Reason
+   * - A bias PNP unit of the wrong size, drawn and in the schematic alike, passes every
+       row (mutant of seed 1221).
+     - No row holds the unit current near a hand value. The reason is in the mutant rows
+       of the review of release 1.

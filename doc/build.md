@@ -24,11 +24,25 @@ leave out the first build's MOS drawings. Drawn fresh, the twelve MOS sizes of
 pfet_mirror, dem_switch and bias_amp took 8.65 s, and the same three cells 0.011 s once
 kept (a scratch timing at commit 85d5b00, not kept).
 
+## What the rows run on
+
+Every row of the front end is judged after extraction, but not every row runs on the
+extracted top cell.
+
+| rows | judged on |
+|---|---|
+| `phase_margin`, `gain_margin` | the loop that `benches/stb.sp` assembles from the extracted cells |
+| `rb_value` | the extracted rb_segments |
+| `heater_resistance` | the extracted heater |
+| `area` | the top cell's layout (its bounding box) |
+| `phase_margin_top`, `gain_margin_top` | the extracted top cell, with the loop opened inside it by the `stb_top` command |
+| `supply_current`, `unit_current`, `bias_ripple`, `startup_fast_ramp`, `startup_slow_ramp`, `dvbe_value`, `dvbe_spread`, `dvbe_linearity` | the extracted top cell |
+
 ## Sign-off timing
 
 A whole `.ci/run` is timed on a clean clone, with the locked specification beside it and
 an empty HOME, and renewed when a bench is added. The two configurations are signed off
-at once. Every row of the front end is judged on the extracted top cell.
+at once.
 
 | item | two cores, seconds | eight cores, seconds |
 |---|---|---|
@@ -55,7 +69,8 @@ the redrawn one took 163 and 167 s when run side by side with `signoff sim
 signoff/frontend.toml sweep --corner ff`.
 
 The extracted front end is faster to simulate than the schematic was. In `make signoff`
-at commit 582aa53 each power-up run took 4 to 5 s, where the 1 ms ramps at 125 °C had
-taken 1.5 to 5.5 minutes each on the schematic, and each sweep took 150 to 158 s, so the
-five sweeps now set the spec check's wall time. These times are read from the run folders'
-file times.
+at commit 4ed10a6 each power-up run took 4 to 11 s, where the 1 ms ramps at 125 °C had
+taken 1.5 to 5.5 minutes each on the schematic (commit ac107cb), and each sweep took 192 to
+203 s. The five sweeps ran from 36 s to 239 s of the spec check's 246 s, so they set its
+wall time. These times are read from the run folders' file times, on an 8-core machine
+that ran the three sweeps of `make rb-tc` at the same time as the sign-off's sweeps.

@@ -1,12 +1,20 @@
 # Sizing study of the front end
 
 This study explains how each size of the front end was chosen and names the run that
-supports it. Every figure of the bias loop here comes from the schematic, simulated by
-ngspice 45 with the PDK's combined models through `signoff`, as the sizes were chosen
-before the layout. The figures of the extracted front end are in the datasheet.
-Unless a row says otherwise, a figure comes from `make signoff` at commit ac107cb on an
-8-core machine, and a `make` target in a row names a characterisation run at the same
-commit.
+supports it. The sizes were chosen on the schematic before the layout, so a
+characterisation run here (a `make` target or a `signoff sim` command with `--schematic`)
+simulates the schematic with ngspice 45 and the PDK's combined models through `signoff`. A
+figure cited as a row of the specification comes from the row's own judgement, which is
+made after extraction, so it describes the extracted front end. The build and sign-off
+record (What the rows run on) lists the netlist that each row runs on, and the datasheet
+gives the extracted front end in full.
+
+Unless the text says otherwise, a row's figure comes from `make signoff` at commit
+4ed10a6. The `stb` runs under Loop stability were made at the same commit, and every other
+run named here at commit c69651c, which has the same benches and cells for those runs. All
+ran on an 8-core machine. A `make` target stands for the `signoff sim` command of that
+target, which writes a folder of its own. Give any other `signoff sim` command an `--out`
+folder of your own, because `signoff sim` empties the folder it writes.
 
 ## The circuit
 
@@ -33,7 +41,7 @@ output GO falls, the reference current falls, PG rises and the PTAT current fall
 
 The second stage is twice the load's width and runs at twice the load's current, so GO
 sits near the load's own gate voltage. The tail floor unbalances the first stage slightly,
-which leaves a systematic offset of 0.18 to 1.26 mV (`make loop`). The offset moves the
+which leaves a systematic offset of 0.23 to 1.26 mV (`make loop`). The offset moves the
 current level, not ΔVBE of the sensing pair.
 
 The tail source has its own bias line, because a copy on PG runs in strong inversion and,
@@ -54,17 +62,17 @@ kick, so that it recovers instead of freezing.
 
 ## Unit current and the bias pair
 
-I_u is set to about 0.42 µA at 27 °C (tt). The 1-unit BJT then runs 0.21 µA per device
-and the 5-unit BJT 1.05 µA per device, where the plan's probe with ideal sources gave
-about 0.13 % of nonlinearity.
+I_u is set to about 0.43 µA at 27 °C (tt). The 1-unit BJT then runs about 0.21 µA per
+device and the 5-unit BJT about 1.07 µA per device, near the 0.2 µA per device at which the
+plan's probe with ideal sources gave about 0.13 % of nonlinearity.
 
 | figure | value | run |
 |---|---|---|
-| I_u at 1.8 V, tt, −40 / 27 / 125 °C | 0.331 / 0.429 / 0.570 µA | row `unit_current` |
-| I_u over every corner, supply and temperature | 0.287 µA (ss, 1.62 V, −40 °C) to 0.675 µA (ff, 1.98 V, 125 °C) | row `unit_current` |
-| ΔVBE_b across Rb, tt, −40 / 27 / 125 °C | 43.85 / 56.80 / 75.45 mV | `make loop` |
-| Rb at 27 °C, tt, extracted from the drawn segments | 132.48 kΩ | row `rb_value`, commit fe2c6d3 |
-| σ of the op-amp's input offset, tt, 27 °C | 2.72 mV over 39 samples, so σ of I_u is about 4.8 % | `signoff sim signoff/frontend.toml loop --schematic --samples 40`, which voided one sample with an overflow in Rb's body |
+| I_u at 1.8 V, tt, −40 / 27 / 125 °C | 0.331 / 0.428 / 0.571 µA | row `unit_current` |
+| I_u over every corner, supply and temperature | 0.2861 µA (ss, 1.62 V, −40 °C) to 0.6801 µA (ff, 1.62 V, 125 °C) | row `unit_current` |
+| ΔVBE_b across Rb, 1.8 V, tt, −40 / 27 / 125 °C | 43.85 / 56.80 / 75.45 mV | `make loop` |
+| Rb at 27 °C, tt, extracted from the drawn segments | 132.48 kΩ | row `rb_value` |
+| σ of the op-amp's input offset, 1.8 V, tt, 27 °C | 2.72 mV over 39 samples, so σ of I_u is about 4.8 % | `signoff sim signoff/frontend.toml loop --schematic --samples 40`, which voided one sample (sample 31) with an overflow in Rb's body |
 
 Rb has four segments, so a short across one raises the current by a third, which leaves
 the operating-point window at ff, 125 °C (below). Rb sits at the extractable width of
@@ -74,19 +82,20 @@ record, DR-3).
 
 ## Supply current
 
-The locked row holds the supply current at 1.8 V to at most 25 µA.
+The locked row holds the supply current at 1.8 V to at most 25 µA. The table gives the
+row `supply_current`, on the extracted front end.
 
 | corner | −40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt | 4.46 µA | 5.82 µA | 7.77 µA |
-| ss | 3.85 µA | 5.04 µA | 6.73 µA |
-| ff | 5.28 µA | 6.86 µA | 9.23 µA |
-| ff_res_high | 3.97 µA | 5.14 µA | 6.89 µA |
-| ss_res_low | 5.15 µA | 6.75 µA | 9.04 µA |
+| tt | 4.47 µA | 5.82 µA | 7.81 µA |
+| ss | 3.86 µA | 5.04 µA | 6.74 µA |
+| ff | 5.28 µA | 6.87 µA | 9.36 µA |
+| ff_res_high | 3.97 µA | 5.15 µA | 6.98 µA |
+| ss_res_low | 5.15 µA | 6.75 µA | 9.06 µA |
 
-The worst case is 9.23 µA at ff, 125 °C, a margin of 15.8 µA (63 %). The plan budgets the silicon worst case at about 1.95
-times the simulated typical current, 11.3 µA by hand from the tt, 27 °C figure, still
-under the limit.
+The worst case is 9.36 µA at ff, 125 °C, a margin of 15.6 µA (63 %). The plan budgets the
+silicon worst case at about 1.95 times the simulated typical current, which gives 11.3 µA
+by hand from the tt, 27 °C figure, still under the limit.
 
 ## Mirror and DEM switches
 
@@ -112,8 +121,8 @@ of VBE per kelvin. This is why reference, legs and outputs must share one centro
 
 | figure | value | where |
 |---|---|---|
-| INA | 546.0 to 830.8 mV | ff, 125 °C to ss, −40 °C |
-| input offset (systematic) | −0.18 to −1.26 mV | ss_res_low, −40 °C to ff_res_high, 125 °C |
+| INA | 546.0 to 830.8 mV | ff, 1.62 V, 125 °C to ss, 1.98 V, −40 °C |
+| input offset (systematic) | −0.23 to −1.26 mV | ss_res_low, 1.62 V, −40 °C to ff_res_high, 1.98 V, 125 °C |
 | tail drain-source voltage less its saturation voltage | 93.6 mV least | ss_res_low, 1.62 V, −40 °C |
 
 The input pair was widened from 8/4 to 16/2 µm, which keeps its gate area and lowers its
@@ -124,20 +133,26 @@ source-gate voltage, so the tail keeps more than the 50 mV of margin it needs.
 The `stb` bench opens the loop between the second stage's drain and the mirror's gate line,
 where every loop of the core passes once the tail and sense copies sit in the mirror, and
 measures the return ratio by double injection (a series voltage and a shunt current, as in
-Middlebrook's and Tian's method). On the circuit as reviewed, a scratch deck that broke
-the loop at the second stage's gate, as the review did, and one that broke it at the gate
-line gave the same 28.4° and 8.6 dB at tt, 27 °C. Those scratch decks are not kept.
+Middlebrook's and Tian's method). The break point was chosen with two scratch decks that
+are not kept, one broken at the second stage's gate, as the review did, and one at the gate
+line, and nothing here rests on them. The bench's own transient step and the command bench
+`stb_top` are the kept checks of the margins (below).
 
 | corner | PM −40 / 27 / 125 °C | GM −40 / 27 / 125 °C | unity gain at 27 °C |
 |---|---|---|---|
 | tt | 84.7 / 82.5 / 81.9° | 37.2 / 25.8 / 22.3 dB | 425 kHz |
 | ss | 87.5 / 86.3 / 85.9° | 39.2 / 29.3 / 23.6 dB | 280 kHz |
 | ff | 77.8 / 77.1 / 76.9° | 25.9 / 23.8 / 21.4 dB | 610 kHz |
-| ff_res_high | 85.8 / 85.3 / 85.5° | 23.8 / 22.1 / 19.6 dB | 480 kHz |
+| ff_res_high | 85.8 / 85.3 / 85.5° | 23.8 / 21.9 / 19.6 dB | 480 kHz |
 | ss_res_low | 83.0 / 80.2 / 78.5° | 40.1 / 29.6 / 24.7 dB | 388 kHz |
 
-Run: `make stb`. The rows ask for at least 60° and 10 dB, so they hold with 16.9° to spare
-at ff, 125 °C and 9.6 dB to spare at ff_res_high, 125 °C. DC loop gain is 35.1 to 37.6 dB.
+Run: `make stb` at commit 4ed10a6, on the schematic. DC loop gain is 35.1 to 37.6 dB. The
+rows ask for at least 60° and 10 dB and run the same bench on the extracted cells.
+
+| least margin | schematic (`make stb`) | rows `phase_margin`, `gain_margin` | to spare in the rows |
+|---|---|---|---|
+| phase | 76.9° (ff, 125 °C) | 77.8° (ff, 27 °C) | 17.8° |
+| gain | 19.6 dB (ff_res_high, 125 °C) | 19.0 dB (ff_res_high, 125 °C) | 9.0 dB |
 
 The compensation was chosen by these steps, each swept over the nine corner and
 temperature points in scratch runs that are not kept.
@@ -157,14 +172,14 @@ the gate line and once on each op-amp input.
 | added wiring capacitance | least PM | least GM | run |
 |---|---|---|---|
 | none | 76.9° | 19.6 dB | `make stb` |
-| 50 fF | 69.4° | 18.1 dB | `signoff sim signoff/frontend.toml stb --schematic --at wire_c=50f,100f` |
+| 50 fF | 69.4° | 18.1 dB | `signoff sim signoff/frontend.toml stb --schematic --at wire_c=50f,100f --out build/signoff/frontend.sim.stb_wire`, commit 4ed10a6 |
 | 100 fF | 62.9° | 17.6 dB | same |
 
 The bench also steps the injected current and prints the transient's `overshoot_pct`,
 while `intratherm.analysis.stb` prints `predicted_overshoot_pct`, the overshoot of
 T/(1+T) computed from the AC rows. With the margins above neither overshoots (0 to
-0.001 %). A loop made nearly unstable with `wire_c` = 1 pF gives the second method
-something to compare.
+0.001 %). A loop made nearly unstable with `wire_c` = 1 pF gives the two figures something
+to compare.
 
 | corner, temperature | PM | transient | predicted from T |
 |---|---|---|---|
@@ -175,15 +190,40 @@ something to compare.
 | ff, 27 °C | 14.6° | 67.4 % | 66.9 % |
 | ff, 125 °C | 12.7° | 70.7 % | 70.2 % |
 
-Run: `signoff sim signoff/frontend.toml stb --schematic --corner tt,ff --at wire_c=1p,2p`
-at commit a1f5c0c. The two agree within 2.8 points, so the AC loop
-gain and its margins rest on a second simulation. At 2 pF the loop is unstable at five of
-the six points, and the predicted figure is refused there, as it must be.
+Run: `signoff sim signoff/frontend.toml stb --schematic --corner tt,ff --at wire_c=1p,2p
+--out build/signoff/frontend.sim.stb_ring` at commit 4ed10a6.
+The transient and the prediction agree within 2.8 points, so the return ratio that the
+margins are read from describes the closed loop's step. Both come from one bench and one
+assembled loop, so they leave out the top cell's own wiring. The command bench `stb_top`
+measures the loop on the whole extracted top cell for that reason. It copies the extracted
+top cell, moves the second stage's two fingers from the gate line to a net of their own and
+injects between the two, as the `stb` bench does. Its rows `phase_margin_top` and
+`gain_margin_top` hold the same limits. The top cell's own wiring costs 0.9 to 2.3° of
+phase margin against the `stb` rows and moves the gain margin by −6.8 to +2.5 dB, by
+−1.2 dB at its least point (datasheet, "Loop margins on the whole top cell"). The
+least margins on the top cell are 75.9° at ff, 27 °C and 17.8 dB at ff_res_high, 125 °C,
+so the compensation keeps 15.9° and 7.8 dB to spare there.
 
-The capacitor takes eight plates of 10 x 10 µm, 800 µm² of MIM, a little over 900 µm² as
-a 2 x 4 array by hand. It is stacked over the mirror bank, so it adds to the area row only
-where it reaches past the circuits under it. The lead resistor is 72 µm of 0.35 µm poly,
-folded.
+At 2 pF the same run gives the following. The predicted figure is refused wherever the
+phase margin is negative, as it must be.
+
+| corner, temperature | PM | transient | predicted from T |
+|---|---|---|---|
+| tt, −40 °C | run voided, not the running loop | | |
+| tt, 27 °C | 1.7° | 91.9 % | 90.4 % |
+| tt, 125 °C | −2.0° | 176 % | refused |
+| ff, −40 °C | −3.2° | 358 % | refused |
+| ff, 27 °C | −4.8° | 1133 % | refused |
+| ff, 125 °C | −6.8° | 325 % | refused |
+
+The run at tt, −40 °C was voided by the post, because its AC analyses were taken about
+another operating point (see Simulator notes).
+
+The capacitor takes eight plates of 10 x 10 µm, 800 µm² of MIM. As drawn, the eight units
+sit in a ring of dummy units and the cell covers 3142.4 µm² (71.16 x 44.16 µm, figure
+`mim_array.area_um2` of `make signoff`). It lies in metal 3 and 4 over the heater's band,
+so it adds nothing to the area row, whose bounding box is the heater's (19483 µm²). The
+lead resistor is 72 µm of 0.35 µm poly, folded.
 
 ## Start-up
 
@@ -191,47 +231,56 @@ No bench sets `.nodeset` or `.ic` on the loop.
 
 | figure | value | run |
 |---|---|---|
-| I_u 200 µs after a 1 µs ramp, every corner at −40 and 125 °C | 0.287 to 0.675 µA | row `startup_fast_ramp` |
-| the same after a 1 ms ramp | 0.287 to 0.675 µA | row `startup_slow_ramp` |
-| I_u after both ramps, 20 mismatch samples, ss, 1.62 V, −40 °C | 0.2170 µA least, 0.2844 µA mean, σ 0.0252 µA | `signoff sim signoff/frontend.toml startup --schematic --corner ss,ss_res_low --samples 20 --at temp=-40` |
-| the same at ss_res_low | 0.2975 µA least, σ 0.0324 µA | same |
-| with injector and tail floor removed (fault `start_up_removed`) | the fast-ramp row fails | faults check |
+| I_u 200 µs after a 1 µs ramp, every corner at −40 and 125 °C | 0.2861 to 0.6792 µA | row `startup_fast_ramp` |
+| the same after a 1 ms ramp | 0.2861 to 0.6792 µA | row `startup_slow_ramp` |
+| I_u after both ramps, 40 mismatch samples of the extracted top cell, ss, 1.62 V, −40 °C | 0.2272 µA least, 0.2885 µA mean, σ 0.0273 µA | `signoff sim signoff/frontend.toml startup --corner ss,ss_res_low --samples 40 --at temp=-40` |
+| the same at ss_res_low, 1.62 V, −40 °C | 0.3109 µA least, 0.3897 µA mean, σ 0.0357 µA | same |
+| with injector and tail floor removed (fault `start_up_removed`) | the fast-ramp row fails at six of its ten points, down to 3.2e-6 µA | faults check of `make signoff` |
 
 The DC operating point alone cannot show a dead core, because ngspice finds the running
 loop even with no start-up at all. The power-up rows carry the check.
 
-The mismatch samples start, but the least of them sits 8.5 % above the 0.20 µA floor of
-the row. The op-amp's offset sets that spread, and the row itself is judged without
-mismatch.
+Every mismatch sample starts, and after either ramp each sample settles to the same
+current. The 0.20 µA floor of the row lies 3.24σ below the mean at ss and 5.31σ below it
+at ss_res_low, and the least sample, at ss, sits 13.6 % above it. The op-amp's offset sets
+that spread, and the row itself is judged without mismatch.
 
 ## Operating-point window and ripple
 
 The window of 0.20 to 0.80 µA holds I_u at every corner, at 1.62, 1.8 and 1.98 V and at
-−40, 27, 85 and 125 °C (0.287 to 0.675 µA). A shorted Rb segment raises I_u by a third, to about
-0.90 µA by hand at ff, 125 °C, outside the window. A dead core gives 0.
+−40, 27, 85 and 125 °C (0.2861 to 0.6801 µA, row `unit_current`). A shorted Rb segment
+raises I_u by a third, to 0.9132 µA at ff, 1.62 V, 125 °C, outside the window (fault
+`rb_segment_shorted` in the faults check of `make signoff`). A dead core gives 0.
 
-The gate line's peak-to-peak ripple 50 to 60 µs after power-up at most 0.06 µV (row
-`bias_ripple`, at most 1 mV). With the compensation capacitor open in the top cell the
-loop rings at up to 403 mV, which the row catches (fault `compensation_open_at_top`).
+The gate line's peak-to-peak ripple 50 to 60 µs after power-up is at most 2.2 µV, at
+ss_res_low, −40 °C (row `bias_ripple`, at most 1 mV). With the compensation capacitor open
+in the top cell the loop rings at up to 420 mV at ff_res_high, 125 °C, which the row
+catches (fault `compensation_open_at_top`).
 
 ## ΔVBE: value, spread and linearity
 
 | figure | value | limit | run |
 |---|---|---|---|
 | DEM-averaged ΔVBE, 27 °C, every corner | 42.10 to 42.13 mV | 41.69 to 42.53 mV | row `dvbe_value` |
-| σ/mean of the DEM average, 40 samples | 5.23e-5 (9.6 times under the limit) | 5e-4 | row `dvbe_spread` |
-| σ/mean, 300 samples | 5.20e-5 | | `make mc RUNS=300` |
-| nonlinearity, tt / ss / ff / ff_res_high / ss_res_low | 0.129 / 0.105 / 0.155 / 0.109 / 0.152 %, worst at 125 °C | 0.3 % | row `dvbe_linearity` |
-| ΔVBE at −40 / 27 / 125 °C, tt | 32.69 / 42.11 / 55.97 mV | | sweep bench |
-| VBE of the 1-unit BJT at −40 / 27 / 125 °C, tt | 767.6 / 639.3 / 441.0 mV | | sweep bench |
+| σ/mean of the DEM average, 40 samples | 6.48e-5 (7.7 times under the limit) | 5e-4 | row `dvbe_spread` |
+| σ/mean, the same 40 samples on the schematic | 5.23e-5 | | `signoff sim signoff/frontend.toml dem --schematic --samples 40` |
+| σ/mean, 300 samples, schematic | 5.20e-5 | | `make mc RUNS=300` |
+| nonlinearity, tt / ss / ff / ff_res_high / ss_res_low | 0.127 / 0.103 / 0.155 / 0.108 / 0.151 %, worst at 125 °C | 0.3 % | row `dvbe_linearity` |
+| ΔVBE at −40 / 27 / 125 °C, tt | 32.69 / 42.11 / 55.97 mV | | sweep bench of `make signoff` |
+| VBE of the 1-unit BJT at −40 / 27 / 125 °C, tt | 767.6 / 639.3 / 441.1 mV | | sweep bench of `make signoff` |
+
+Extraction raises the spread of the same 40 samples by about a quarter, which leaves it
+far under the limit.
 
 The ΔVBE window is the Gummel-Poon value of the card at the unit current, ±1 %. NF = 1.0009
-and the reverse Early voltage of 4.3 V give η = 1.00805, so η (kT/q) ln 5 = 41.97 mV at
-27 °C. The base current's share of the emitter current falls from 6.6 % to 6.1 % between
+and the reverse Early voltage of 4.3 V give η = 1.00805, so η (kT/q) ln 5 = 41.96 mV at
+27 °C. The base current's share of the emitter current falls from 6.8 % to 6.4 % between
 the two BJTs and high injection adds a little, which brings the hand value to 42.11 mV.
 `tests/test_dvbe_hand_value.py` solves the card's equations and checks the window against
-them. A steering of 2:4 in every state would give 18.1 mV and one inverted switch 60.7 mV,
-and both fall outside (fault `dem_switch_inverted`).
+them. A steering of 2:4 in every state would give 18.1 mV by hand, outside the window. The
+fault `dem_switch_inverted` swaps the outputs of the switch cell, so every one of the six
+tiles steers its unit to the wrong BJT. ΔVBE then turns its sign, and the row reads −42.10
+to −42.13 mV (faults check of `make signoff`).
 
 ## Heater
 
@@ -292,34 +341,42 @@ opens outside it.
 | silicon, tref read literally | 16.309 Ω | 18.851 Ω | 13.779 Ω |
 
 The extracted values are the hand value above for Magic's count, which the heater bench
-reproduces (row `heater_resistance` of `make signoff` at commit 7c83dd6, and
-`tests/test_heater.py` within 2 %). The silicon
-values are the field solve of the drawn strip (`make heater-field`, commit aa264fa). The
-generator's own estimate, from 0.559 and 0.995 squares per bend and U-turn, gives 132.323
-squares. The datasheet gives the margins, the layout and the pulse rating.
+reproduces (row `heater_resistance`, and `tests/test_heater.py` within 2 %). The silicon
+values are the field solve of the drawn strip (`intratherm.analysis.field`, which
+`make heater-field` runs, on the heater drawn at commit c69651c). The generator's own estimate,
+from 0.559 and 0.995 squares per bend and U-turn, gives 132.323 squares. The datasheet
+gives the margins, the layout and the pulse rating.
 
 ## Simulator notes
 
 - The `stb` and `loop` benches solve their operating point by source stepping
   (`.option gminsteps=0`), because ngspice's gmin stepping landed on a false solution
-  with Rb's top at 4 V at ff, 125 °C in a scratch run that is not kept. At tt, −40 °C
-  (`make stb`) source stepping fails and ngspice's
-  transient fallback finds the point, which the `stb` bench then checks (inputs within
-  5 mV, Rb's top at least 0.3 V below VDD).
+  with Rb's top at 4 V at ff, 125 °C in a scratch run that is not kept.
+- Each analysis of the `stb` bench solves its own operating point. On the schematic at tt,
+  −40 °C (`make stb`) the first operating point converges by source stepping, but for the
+  AC analyses source stepping fails and ngspice's transient fallback finds the point. With
+  `wire_c` up to 1 pF it found the running loop. At 2 pF it found another state, with the
+  op-amp's inputs 36.9 mV apart and a flat return ratio of −0.10. The bench keeps each AC
+  analysis's own operating point (`.option keepopinfo`) and the transient's point before
+  the step, and the post refuses the run unless every one of them has the op-amp's inputs
+  within 5 mV and Rb's top at least 0.3 V below VDD, so it refused this run.
+- The `stb_top` bench keeps ngspice's gmin stepping. With source stepping alone the whole
+  top cell at tt, −40 °C passed the first check and then solved its AC analyses about a
+  state with no loop gain. The same check of every operating point guards it against a
+  false solution.
 - The supply bench reads the unit current with an ideal follower. The trapezoidal rule
-  rings undamped around that follower, which was the drift of 0.5 % seen earlier in the
-  startup bench, so the follower's transient integrates with Gear. The ripple row reads the
-  first transient, which has no follower and keeps the trapezoidal rule, because Gear
-  damps a real ringing loop at 100 ns steps.
-- The 1 ms ramp at 125 °C takes 1.5 to 5.5 minutes of ngspice time (the startup runs of
-  `make signoff` at ac107cb), because Newton needs about 26 iterations a step while the
-  supply is between 0.1 and 0.3 V (ngspice's `rusage` in a scratch run that is not kept). Lower gmin, Gear,
+  rings undamped around that follower, so the follower's transient integrates with Gear.
+  The ripple row reads the first transient, which has no follower and keeps the
+  trapezoidal rule, because Gear damps a real ringing loop at 100 ns steps.
+- On the schematic the 1 ms ramp at 125 °C took 1.5 to 5.5 minutes of ngspice time (the
+  startup runs of `make signoff` at commit ac107cb, before the rows ran on the extracted
+  front end), because Newton needs about 26 iterations a step while the supply is between
+  0.1 and 0.3 V (ngspice's `rusage` in a scratch run that is not kept). Lower gmin, Gear,
   KLU and looser tolerances each helped one corner and slowed another, so the bench keeps
-  ngspice's defaults.
+  ngspice's defaults. The build and sign-off record gives the run times on the extracted
+  front end.
 
 ## Not yet studied
 
 - The heater's gradient on the op-amp's input pair, now that the pair is drawn as a
   cross-coupled quad.
-- The top cell's own wiring in the `stb` bench, which assembles the loop from the
-  extracted cells.
