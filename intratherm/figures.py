@@ -395,8 +395,13 @@ def spec_table(summaries: list[RowSummary]) -> str:
 
 
 def commit_label(head: str, porcelain: str) -> str:
-    """The commit as a caption names it, marked when `git status --porcelain` lists a tracked change."""
-    changed = [line for line in porcelain.splitlines() if line.strip() and not line.startswith("??")]
+    """The commit as a caption names it, marked when `git status --porcelain` lists a tracked change.
+
+    A redrawn picture is not counted, so that the plots and the floorplan drawn one after
+    another all name the clean commit they were drawn at.
+    """
+    changed = [line for line in porcelain.splitlines()
+               if line.strip() and not line.startswith("??") and not line.rstrip().endswith(".png")]
     return f"{head} + local changes" if changed else head
 
 

@@ -268,8 +268,12 @@ def test_a_sample_missing_from_the_departures_is_refused(run_copy):
     ("?? notes.txt\n?? build/\n", "c69651c"),
     (" M intratherm/figures.py\n", "c69651c + local changes"),
     ("M  README.md\n?? notes.txt\n", "c69651c + local changes"),
-    (" D doc/floorplan.png\n", "c69651c + local changes"),
-], ids=["clean", "untracked_only", "modified", "staged", "deleted"])
+    (" D intratherm/render.py\n", "c69651c + local changes"),
+    (" M doc/floorplan.png\n M doc/vbe_dvbe.png\n", "c69651c"),
+    (" M doc/floorplan.png\n M benches/stb.sp\n", "c69651c + local changes"),
+    (" M benches/stb.sp\n M doc/floorplan.png\n", "c69651c + local changes"),
+], ids=["clean", "untracked_only", "modified", "staged", "deleted", "pictures_only",
+        "picture_first", "picture_last"])
 def test_commit_label_marks_tracked_changes_only(porcelain, expected):
     assert commit_label("c69651c", porcelain) == expected
 

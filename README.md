@@ -88,7 +88,8 @@ study, but for `make stb-top` and `make startup-mc`, which run the extracted fro
 `make heater-field` reads the built layout. Each characterisation target writes its own
 folder `build/signoff/frontend.sim.*`, because `signoff sim` empties the folder it writes. Every picture that `make
 floorplan` and `make figures` draw carries a caption with the command and the commit it was
-made at, marked "+ local changes" when a tracked file differs from that commit.
+made at, marked "+ local changes" when a tracked file other than a picture differs from that
+commit.
 
 ## Cells
 
