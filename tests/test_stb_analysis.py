@@ -11,9 +11,9 @@ import numpy as np
 import pytest
 
 from intratherm.analysis.stb import (
-    SETTLING_SPANS, Crossing, LoopGain, LoopGainFileError, check_operating_point, ResponseError, closed_loop_turns, figures, main,
-    overshoot_pct, phase_crossovers, predicted_overshoot_pct, read_loop_gain, step_response,
-    unity_crossings)
+    SETTLING_SPANS, Crossing, LoopGain, LoopGainFileError, ResponseError, check_operating_point,
+    closed_loop_turns, figures, main, overshoot_pct, phase_crossovers, predicted_overshoot_pct,
+    read_loop_gain, step_response, unity_crossings)
 
 from tests.conftest import run_module
 

@@ -284,6 +284,18 @@ def predicted_overshoot_pct(loop: LoopGain) -> float:
     return overshoot_pct(response, final)
 
 
+def with_predicted_overshoot(results: dict[str, float], loop: LoopGain, program: str,
+                             path: str | Path) -> dict[str, float]:
+    """The figures with the predicted overshoot added where the loop allows one."""
+    # Keep the margins even when no step can be predicted, so that an unstable loop
+    # fails its rows instead of voiding the run.
+    try:
+        results["predicted_overshoot_pct"] = predicted_overshoot_pct(loop)
+    except ResponseError as error:
+        print(f"{program}: note: no overshoot predicted for {path}: {error}", file=sys.stderr)
+    return results
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m intratherm.analysis.stb",
@@ -310,15 +322,7 @@ def main(argv: list[str] | None = None) -> int:
     except ResponseError as error:
         return fail("stb", f"{path}: {error}")
 
-    # Print the margins even when no step can be predicted, so that an unstable loop
-    # fails its rows instead of voiding the run.
-    try:
-        results["predicted_overshoot_pct"] = predicted_overshoot_pct(loop)
-    except ResponseError as error:
-        print(f"stb: note: no overshoot predicted for {path}: {error}", file=sys.stderr)
-    return print_figures(results)
-
-
+    return print_figures(with_predicted_overshoot(results, loop, "stb", path))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .command import fail, print_figures
 from .stb import (LoopGainFileError, ResponseError, check_operating_point, figures,
-                  predicted_overshoot_pct, read_loop_gain)
+                  read_loop_gain, with_predicted_overshoot)
 
 BODY = Path(__file__).resolve().parents[2] / "benches" / "stb_top.sp"
 TOP = "frontend"
@@ -121,10 +121,7 @@ def main(argv: list[str] | None = None) -> int:
         results = printed | figures(loop)
     except (LoopGainFileError, ResponseError) as error:
         return fail("stb_top", str(error))
-    try:
-        results["predicted_overshoot_pct"] = predicted_overshoot_pct(loop)
-    except ResponseError as error:
-        print(f"stb_top: note: no overshoot predicted: {error}", file=sys.stderr)
+    results = with_predicted_overshoot(results, loop, "stb_top", folder / "loop_gain.txt")
     return print_figures(results)
 
 
