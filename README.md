@@ -24,9 +24,9 @@ the test and plot extras. Run `make test` after `make signoff`, because some tes
 sign-off's runs. `make signoff` prints each configuration's lines as they arrive, tagged
 `[frontend]` or `[sram]`.
 
-Expect about 15 minutes on eight cores and 30 on two. These are the figures of the build
+Expect about 12 minutes on eight cores and 20 on two. These are the figures of the build
 record (*Build and sign-off record*, Sign-off timing) for a whole `.ci/run`, which runs
-`make signoff` and then `make test`: 880 s on eight cores and 1777 s on two.
+`make signoff` and then `make test`: 698 s on eight cores and 1190 s on two.
 
 ### What the commands end with today
 

@@ -46,26 +46,34 @@ at once.
 
 | item | two cores, seconds | eight cores, seconds |
 |---|---|---|
-| frontend: lock | 0 | 0 |
-| frontend: drc (nine cells, top included) | 25 | 18 |
-| frontend: lvs | 16 | 4 |
-| frontend: pex | 16 | 4 |
-| frontend: spec (supply 60 runs, startup 10, stb 15, dem 45, sweep 5 of 34 temperatures each, heater 5, rb 1) | 816 | 224 |
-| frontend: faults (nine planted faults) | 619 | 339 |
+| frontend: lock | 1 | 0 |
+| frontend: drc (nine cells, top included) | 18 | 17 |
+| frontend: lvs | 11 | 3 |
+| frontend: pex | 11 | 3 |
+| frontend: spec (supply 60 runs, startup 10, stb 15, stb_top 15, dem 45, sweep 5 of 34 temperatures each, heater 5, rb 1) | 582 | 188 |
+| frontend: faults (ten planted faults) | 380 | 251 |
 | sram: every check | 0 | 0 (no cell has a layout yet) |
-| `make test` | 270 (524 tests) | 251 (524 tests) |
-| whole `.ci/run`, Python environment set up included | 1777 | 880 |
+| `make test` | 179 (613 tests) | 204 (616 tests) |
+| whole `.ci/run`, Python environment set up included | 1190 | 698 |
 
-Runs: `taskset -c 0,1 bash .ci/run` and `bash .ci/run`, both at commit 37bbc06 on clean
-clones on an 8-core machine, the first held to two cores. Both are inside the 60 minutes. A
-machine with only two cores was not tried, and it may differ in memory bandwidth and cache.
+Runs: `taskset -c 0,1 bash .ci/run` at commit a03c4bb and `bash .ci/run` at commit c252929,
+on clean clones on an 8-core machine, the first held to two cores. The commits between the
+two change only the plots' captions, one post's structure and three tests. Both are inside
+the 60 minutes. A machine with only two cores was not tried, and it may differ in memory
+bandwidth and cache. The `make test` times are pytest's own.
 
-On two cores the heater's field solve adds about three and a half minutes to `make test`,
-and about four to the faults check, where `heater_sized_on_magic_count` rebuilds the views
-and solves the faulted heater. Each solve of the drawn heater takes about two minutes and 6 GB on its finest grid.
-The spec check took longer than at commit 85d5b00, where the same two-core run gave 464 s.
-The heater is not the cause: the ff sweep on the release-1 heater (commit ada4d1f) and on
-the redrawn one took 163 and 167 s when run side by side with `signoff sim
+The same two-core run at commit 37bbc06 took 1777 s (spec 816 s, faults 619 s) with fifteen
+fewer runs in the spec check and one fault fewer. Why the earlier run was slower is not
+known. While the two-core run of a03c4bb ran, other simulations ran on the remaining six
+cores.
+
+Each solve of the drawn heater takes about two minutes and 6 GB on its finest grid. It runs
+in `make test` and in the faults check, where `heater_sized_on_magic_count` rebuilds the
+views and solves the faulted heater. In the two-core run at commit 37bbc06 it added about
+three and a half minutes to `make test` and about four to the faults check. The two-core
+spec check took 464 s at commit 85d5b00, before the heater was redrawn. The heater does not
+slow the spec check: the ff sweep on the release-1 heater (commit ada4d1f) and on the
+redrawn one took 163 and 167 s when run side by side with `signoff sim
 signoff/frontend.toml sweep --corner ff`.
 
 The extracted front end is faster to simulate than the schematic was. In `make signoff`
