@@ -14,30 +14,8 @@ EFOL follower 0 eb 0 {follow}
 VFOL follower ea_sense 0
 RFOL ea_sense ea {1 + 1e12*(1-follow)}
 
-* Rb as a plain resistor with the card's own tc1, tc2 and tnom
-* ngspice leaves both coefficients out of res_xhigh_po's behavioural body, so this run puts
-* them back: rb_nominal is Rb as the rb bench measures it at tt, and tc1 is the card's
-* expression at the corner's sheet resistance.
-.param rb_nominal = 132.479k
-.param rb_tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}
-.param rb_tc2 = 2.7e-6
-.model rb_card r tnom=25 tc1={rb_tc1} tc2={rb_tc2}
-VTC1 tc1_probe 0 {rb_tc1}
-
-* the front end, with Rb replaced
-XQ    ea eb 0 0 pnp_array
-XBQ   e1 e8 0 bias_pnp
-RB    rt rb_low rb_card r={rb_nominal}
-VRB   rb_low e8 0
-XAMP  vdd 0 pg e1 rt cc bias sense bias_amp
-XMIR  vdd pg e1 rt u0 u1 u2 u3 u4 u5 bias sense pfet_mirror
-XCC   cc 0 mim_array
-XSW0  vdd 0 u0 d0 ea eb dem_switch
-XSW1  vdd 0 u1 d1 ea eb dem_switch
-XSW2  vdd 0 u2 d2 ea eb dem_switch
-XSW3  vdd 0 u3 d3 ea eb dem_switch
-XSW4  vdd 0 u4 d4 ea eb dem_switch
-XSW5  vdd 0 u5 d5 ea eb dem_switch
+* the front end, with Rb carrying the card's temperature coefficient
+.include benches/frontend_rb_card.sp
 
 .control
 set num_threads=1

@@ -34,8 +34,7 @@ def open_loop(netlist: str) -> str:
     """
     lines = netlist.splitlines()
     header = [i for i, line in enumerate(lines)
-              if line.split()[:2] == [".subckt", TOP] or
-              [word.lower() for word in line.split()[:2]] == [".subckt", TOP]]
+              if [word.lower() for word in line.split()[:2]] == [".subckt", TOP]]
     if len(header) != 1:
         raise NetlistError(f"{len(header)} subcircuits named {TOP}, exactly one needed")
     start = header[0]
