@@ -6,6 +6,7 @@ import math
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -30,6 +31,9 @@ PARAMETERS = "sky130A/libs.tech/combined/continuous/parameters_res_{skew}.spice"
 MODELS = "sky130A/libs.tech/combined/continuous/models_resistors.spice"
 SKEW_OF_CARD = {"tt": "nom", "ss": "high", "ff": "low"}
 ROW_CORNERS = ("tt", "ss", "ff")
+ROW_TEMPS = (-40, 27, 125)
+ROOM = 27
+HOT_AND_COLD = ROOT / "tests/cases/heater_hot_cold.csv"
 
 # Strip and zone, in um
 WIDTH = heater.WIDTH
@@ -112,6 +116,11 @@ def spice_number(text: str) -> float:
     return float(match.group(1)) * scale.get(match.group(2), 1)
 
 
+def ngspice_factor(temp: float) -> float:
+    """The card's temperature factor as ngspice applies it, about 27 C, for it reads no tref."""
+    return 1 + heater.TC1 * (temp - ROOM) + heater.TC2 * (temp - ROOM) ** 2
+
+
 def kit_card(skew: str, corner_factor: float = 1.0) -> heater.Card:
     """Sheet resistance and edge loss of res_generic_m2, worked out from the kit's text."""
     parameters = kit_file(PARAMETERS.format(skew=skew)).read_text()
@@ -171,7 +180,8 @@ def heater_layout(tmp_path_factory):
 @pytest.fixture(scope="module")
 def bench_runs(tmp_path_factory):
     """The heater bench on the extracted build/gds/heater.gds, run by signoff into a scratch
-    folder. Returns each corner's run folder and printed r_ohm."""
+    folder at every corner and temperature that the row names. Returns each run's folder and
+    printed r_ohm, by corner and temperature."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH, so the heater bench cannot run")
     if not BUILT.is_file():
@@ -186,19 +196,26 @@ def bench_runs(tmp_path_factory):
     # Read every run that printed, so that a missed row still reaches the tests below
     runs = {}
     for log in sorted(out.glob("spec/heater/*/run.log")):
-        corner = re.fullmatch(r"(.+)_temp_-?\d+", log.parent.name).group(1)
+        found = re.fullmatch(r"(.+)_temp_(-?\d+)", log.parent.name)
+        assert found, f"{log.parent.name}: no corner and temperature in the run's folder"
         printed = re.findall(r"^r_ohm = (\S+)$", log.read_text(), re.M)
         assert len(printed) == 1, f"{log}: r_ohm printed {len(printed)} times"
-        runs[corner] = (log.parent, float(printed[0]))
-    missing = [corner for corner in ROW_CORNERS if corner not in runs]
+        runs[found.group(1), int(found.group(2))] = (log.parent, float(printed[0]))
+    missing = [f"{corner} {temp} C" for corner in ROW_CORNERS for temp in ROW_TEMPS
+               if (corner, temp) not in runs]
     assert not missing, (f"no heater run at {', '.join(missing)} under {out} (signoff exit "
                          f"{result.returncode}):\n{result.stdout}\n{result.stderr}")
     return runs
 
 
+def room_runs(bench_runs) -> dict[str, tuple]:
+    """Each corner's run at room temperature."""
+    return {corner: run for (corner, temp), run in bench_runs.items() if temp == ROOM}
+
+
 def extracted_device(bench_runs) -> tuple[str, float, float]:
     """Model, w and l of the one resistor that Magic extracts between H1 and H2."""
-    folder, _ = bench_runs["tt"]
+    folder, _ = bench_runs["tt", ROOM]
     netlist = (folder / "cells.spice").read_text()
     devices = re.findall(r"^R\S+ (\S+) (\S+) (\S+) w=(\S+) l=(\S+)", netlist, re.M)
     print(f"extracted: {devices}")
@@ -266,32 +283,109 @@ def test_plan_length_is_magics_extracted_l(bench_runs):
 
 def test_bench_agrees_with_the_hand_value_at_each_corner(bench_runs):
     """rsh x squares x w / (w - 2 dw) from the kit's card and the squares read off the built
-    GDS, against the r_ohm that the bench printed."""
+    GDS, times the card's temperature factor about 27 C, against the r_ohm that the bench
+    printed at each corner and temperature."""
     layout, top = read_layout(BUILT)
     squares = marker(layout, top).area() / um(WIDTH) ** 2
     print(f"built heater: {squares:.3f} squares of {WIDTH} um")
-    for corner, (folder, printed) in sorted(bench_runs.items()):
+    for (corner, temp), (folder, printed) in sorted(bench_runs.items()):
         deck = (folder / "run.sp").read_text()
         skew = re.search(r"parameters_res_(nom|high|low)\.spice", deck).group(1)
         corner_factor = float(re.search(r"^\.param corner_factor=(\S+)", deck, re.M).group(1))
-        hand = kit_card(skew, corner_factor).resistance(squares, WIDTH)
-        print(f"{corner}: res {skew}, bench {printed:.4f} ohm, hand {hand:.4f} ohm")
-        assert printed == pytest.approx(hand, rel=BENCH_TOLERANCE), corner
+        hand = (kit_card(skew, corner_factor).resistance(squares, WIDTH)
+                * ngspice_factor(temp))
+        print(f"{corner} {temp} C: res {skew}, bench {printed:.4f} ohm, hand {hand:.4f} ohm")
+        assert printed == pytest.approx(hand, rel=BENCH_TOLERANCE), (corner, temp)
 
 
-def test_bench_meets_the_row_at_each_corner(bench_runs):
+def test_ngspice_factor_by_hand():
+    # 1 + 3.161e-3 x 98 - 7.272e-7 x 98^2 and 1 - 3.161e-3 x 67 - 7.272e-7 x 67^2
+    hot, cold = ngspice_factor(125), ngspice_factor(-40)
+    print(f"card factor about 27 C: {hot:.6f} at 125 C, {cold:.6f} at -40 C")
+    assert hot == pytest.approx(1.3027940, abs=1e-7)
+    assert cold == pytest.approx(0.7849486, abs=1e-7)
+    assert ngspice_factor(ROOM) == 1
+
+
+def test_bench_meets_the_row_at_room_temperature(bench_runs):
     low, high = heater.ROW_OHM
-    for corner, (_, printed) in sorted(bench_runs.items()):
+    for corner, (_, printed) in sorted(room_runs(bench_runs).items()):
         print(f"{corner}: {printed:.4f} ohm, row {low} to {high} ohm")
         assert low <= printed <= high, f"{corner}: {printed} ohm"
 
 
-def test_bench_lies_one_percent_inside_the_row(bench_runs):
+def test_bench_lies_one_percent_inside_the_row_at_room_temperature(bench_runs):
     low, high = heater.ROW_OHM
-    for corner, (_, printed) in sorted(bench_runs.items()):
+    for corner, (_, printed) in sorted(room_runs(bench_runs).items()):
         margin = min(printed / low - 1, 1 - printed / high)
         print(f"{corner}: {printed:.4f} ohm, {margin * 100:.3f} % inside the row")
         assert margin >= DESIGN_MARGIN, corner
+
+
+# Hot and cold: the row at -40 and 125 C
+
+def read_hot_and_cold(path: Path) -> list[tuple[str, int, str]]:
+    """Corner, temperature and the row's expected outcome of each case in the file."""
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != "corner,temp_c,row":
+        raise ValueError(f"{path}: first line must be 'corner,temp_c,row'")
+    cases = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if (len(fields) != 3 or fields[0] not in ROW_CORNERS
+                or not re.fullmatch(r"-?\d+", fields[1]) or int(fields[1]) not in ROW_TEMPS
+                or fields[2] not in ("holds", "misses")):
+            raise ValueError(f"{path}:{number}: not a case: {line!r}")
+        cases.append((fields[0], int(fields[1]), fields[2]))
+    if not cases:
+        raise ValueError(f"{path}: no cases")
+    return cases
+
+
+def hot_and_cold_params() -> list:
+    """The cases as test parameters. A case that misses the row is an expected failure,
+    and a strict one, so that a heater that meets the row there fails until the case says so."""
+    return [pytest.param(corner, temp, id=f"{corner}_{temp}C", marks=[pytest.mark.xfail(
+                strict=True, reason="listed miss: metal 2's temperature coefficient takes the "
+                "heater out of the row, see signoff/pending")] if row == "misses" else [])
+            for corner, temp, row in read_hot_and_cold(HOT_AND_COLD)]
+
+
+@pytest.mark.parametrize("corner, temp", hot_and_cold_params())
+def test_bench_meets_the_row_hot_and_cold(bench_runs, corner, temp):
+    low, high = heater.ROW_OHM
+    _, printed = bench_runs[corner, temp]
+    print(f"{corner} {temp} C: {printed:.4f} ohm, row {low} to {high} ohm")
+    assert low <= printed <= high, f"{corner} {temp} C: {printed} ohm"
+
+
+def test_hot_and_cold_cases_name_each_corner_hot_and_cold():
+    cases = read_hot_and_cold(HOT_AND_COLD)
+    print(f"{HOT_AND_COLD.relative_to(ROOT)}: {cases}")
+    assert sorted((corner, temp) for corner, temp, _ in cases) == sorted(
+        (corner, temp) for corner in ROW_CORNERS for temp in (-40, 125))
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "first line"),
+    ("corner,temp,row\ntt,-40,holds\n", "first line"),
+    ("corner,temp_c,row\n", "no cases"),
+    ("corner,temp_c,row\ntt,-40\n", "not a case"),
+    ("corner,temp_c,row\nnokit,-40,holds\n", "not a case"),
+    ("corner,temp_c,row\ntt,85,holds\n", "not a case"),
+    ("corner,temp_c,row\ntt,-4O,holds\n", "not a case"),
+    ("corner,temp_c,row\ntt,125,fails\n", "not a case"),
+])
+def test_a_garbled_case_file_fails(tmp_path, text, words):
+    path = tmp_path / "cases.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=words):
+        read_hot_and_cold(path)
+
+
+def test_a_missing_case_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_hot_and_cold(tmp_path / "absent.csv")
 
 
 # Silicon: the field solve of the built heater

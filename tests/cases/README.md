@@ -565,3 +565,18 @@ The test reads the rows in the file's order and reversed.
 `dem_average_inside.log` is the partner of `dem_average_outside.log`, 0.9 µV above the
 mean, and is read. The tests remove files and sample folders from a copy of
 `figures_run/` for the cases of a missing file.
+
+## The heater at −40 and 125 °C
+
+`heater_hot_cold.csv` holds one case for each of tt, ss and ff at −40 and at 125 °C. Each
+line names the corner, the temperature and whether the row `heater_resistance` holds there
+on the extracted heater (`holds`) or misses it (`misses`). `test_heater.py` runs the heater
+bench at those points and holds each case to the row. A case marked `misses` is an expected
+failure, and a strict one, so a heater that comes back inside the row fails the suite until
+the line is changed.
+
+| corner | −40 °C | 125 °C |
+|---|---|---|
+| tt | holds | misses |
+| ss | holds | misses |
+| ff | misses | holds |
