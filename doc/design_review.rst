@@ -478,6 +478,10 @@ failure the day it passes.
    * - ``tests/test_xhigh_po_tc.py::test_xhigh_po_follows_its_card_temperature_coefficient``
      - ngspice drops res_xhigh_po's temperature coefficient, because its body is a
        behavioural resistor (DR-3).
+   * - ``tests/test_heater.py::test_bench_meets_the_row_hot_and_cold`` at tt and ss,
+       125 °C and at ff, −40 °C
+     - Metal 2's temperature coefficient takes the heater outside 13.6 to 20.4 Ω there.
+       Out of reach for a metal-2 heater, listed in ``signoff/pending`` with three attempts.
 
 Weaknesses found by probes and kept open, with no test in the suite:
 

@@ -359,6 +359,25 @@ def test_bench_meets_the_row_hot_and_cold(bench_runs, corner, temp):
     assert low <= printed <= high, f"{corner} {temp} C: {printed} ohm"
 
 
+def test_no_strip_length_holds_the_row_hot_and_cold(bench_runs):
+    """A longer or shorter strip scales every value alike, so the card's temperature factor
+    fixes each corner's ratio from -40 to 125 C, and the best any length can do is to lie
+    the square root of (highest / lowest) / (20.4 / 13.6) outside both limits."""
+    low, high = heater.ROW_OHM
+    hand = ngspice_factor(125) / ngspice_factor(-40)
+    for corner in ROW_CORNERS:
+        ratio = bench_runs[corner, 125][1] / bench_runs[corner, -40][1]
+        print(f"{corner}: R(125 C)/R(-40 C) = {ratio:.4f}, hand {hand:.4f}, row {high / low}")
+        assert ratio == pytest.approx(hand, rel=1e-4), corner
+        assert ratio > high / low, corner
+    values = [bench_runs[corner, temp][1] for corner in ROW_CORNERS for temp in ROW_TEMPS]
+    spread = max(values) / min(values)
+    floor = math.sqrt(spread / (high / low))
+    print(f"highest / lowest {spread:.4f}: at best {floor:.4f} times outside each limit")
+    assert spread == pytest.approx(2.2706, abs=5e-4)
+    assert floor == pytest.approx(1.2303, abs=5e-4)
+
+
 def test_hot_and_cold_cases_name_each_corner_hot_and_cold():
     cases = read_hot_and_cold(HOT_AND_COLD)
     print(f"{HOT_AND_COLD.relative_to(ROOT)}: {cases}")

@@ -33,7 +33,8 @@ CARD = {
     "ff": Card(0.105, 0.007),
 }
 
-# Resistance row, held at every corner at room temperature
+# Resistance row. The strip is sized to hold it at every corner at room temperature, and
+# metal 2's temperature coefficient takes it outside the row at -40 and 125 C.
 ROW_OHM = (13.6, 20.4)
 ROOM = 27.0
 
@@ -134,7 +135,7 @@ class Plan:
 
 
 def readings(squares: float, silicon_squares: float, width: float) -> dict[str, float]:
-    """Resistance at room temperature by each reading that the row must hold.
+    """Resistance at room temperature by each reading that the strip is held to.
 
     The extraction is what ngspice gives for Magic's count. Silicon is the field estimate,
     once at the card's value and once with the card's tref read literally.

@@ -32,9 +32,9 @@ record (*Build and sign-off record*, Sign-off timing) for a whole `.ci/run`, whi
 
 | command | result | why |
 |---|---|---|
-| `make signoff` | `SIGNOFF OPEN frontend` | one planted fault, `rb_segment_shorted_supply`, is not caught by the supply row, as the design expects, and stands in `signoff/pending` |
+| `make signoff` | `SIGNOFF OPEN frontend` | row `heater_resistance` misses at −40 and 125 °C, out of reach for a metal-2 heater, and one planted fault, `rb_segment_shorted_supply`, is not caught by the supply row, as the design expects. Both stand in `signoff/pending` |
 | `make signoff` | `SIGNOFF OPEN sram` | the memory is not built, and its rows stand in `signoff/pending` |
-| `make test` | every test passes but one expected failure | `test_xhigh_po_follows_its_card_temperature_coefficient` is marked as failing, because ngspice drops the temperature coefficient of res_xhigh_po |
+| `make test` | every test passes but four expected failures | `test_xhigh_po_follows_its_card_temperature_coefficient` is marked as failing, because ngspice drops the temperature coefficient of res_xhigh_po. `test_bench_meets_the_row_hot_and_cold` is marked as failing at tt and ss at 125 °C and at ff at −40 °C, where the heater misses its row |
 
 `make signoff` fails only on a verdict of SIGNOFF FAIL or ERROR.
 
@@ -138,4 +138,4 @@ fault that is not built yet stands in `signoff/pending`.
 | `benches/` | the ngspice decks that `signoff` runs |
 | `signoff/` | the two sign-off configurations, the copied locked limits and the pending list |
 | `tests/` | the pytest suite, with `cases/` for the inputs we write and `faults/` for the planted-fault patches |
-| `doc/` | the sizing study, the datasheet, the design review record and the build record |
+| `doc/` | the sizing study, the datasheet, the design review record, the build record and the release notes |

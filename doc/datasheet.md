@@ -38,7 +38,14 @@ and the heater's pulse rating under "Heater".
 
 ## Specification
 
-Every binding row is met. The table gives each row's least, nominal and greatest value over
+Every binding row is met except heater_resistance. That row holds at 27 °C at every corner
+and misses at −40 and 125 °C, at tt and ss when hot and at ff when cold. Metal 2's
+temperature coefficient spreads the heater's resistance over −40 to 125 °C by more than the
+row allows, so no metal-2 heater meets it there (*Sizing study of the front end*, Heater).
+The row stands in `signoff/pending`, and the section "Heater" gives its value at every
+point.
+
+The table gives each row's least, nominal and greatest value over
 the corners, supplies and temperatures that the row names, its margin to the nearer limit,
 and the netlist and bench that judge it. The corners are tt, ss and ff and the crossing
 corners ff_res_high and ss_res_low, which skew the transistors and the resistors apart. The
@@ -57,7 +64,7 @@ nominal value is tt at 27 °C and 1.8 V where the row has one.
 | dvbe_value | 41.69 to 42.53 mV | 42.101 mV (ff) | 42.113 mV | 42.129 mV (ss) | 0.40 mV | extracted top cell, bench `dem` |
 | dvbe_spread | σ/mean at most 5e-4 | | 6.48e-5 (40 samples) | | 4.35e-4 | extracted top cell, bench `dem` with mismatch |
 | dvbe_linearity | at most 0.3 % | 0.103 % (ss) | 0.127 % | 0.155 % (ff) | 0.145 points | extracted top cell, bench `sweep` |
-| heater_resistance | 13.6 to 20.4 Ω | 14.715 Ω (ff) | 17.417 Ω | 20.132 Ω (ss) | 0.268 Ω | extracted cell `heater`, bench `heater` |
+| heater_resistance, −40 to 125 °C | 13.6 to 20.4 Ω | 11.551 Ω (ff, −40 °C) | 17.417 Ω | 26.227 Ω (ss, 125 °C) | misses by 5.827 Ω | extracted cell `heater`, bench `heater` |
 | rb_value | 124.2 to 140.8 kΩ | | 132.479 kΩ | | 8.3 kΩ | extracted cell `rb_segments`, bench `rb`, tt only |
 | area | at most 20 000 µm² | | 19 483.3 µm² | | 516.7 µm² | the top cell's layout, its bounding box |
 
@@ -69,10 +76,12 @@ change to the top cell's wiring is not seen by these two. The phase_margin_top a
 gain_margin_top rows open the loop in the extracted top cell itself and hold the same
 limits. The subsection "Loop margins on the whole top cell" compares the two.
 
-All figures of the table come from `make signoff` at commit 4ed10a6 and were read from its
+All figures of the table come from `make signoff` at commit 3ac50a7 and were read from its
 runs by `make figures`. The margins are worked out by hand from the limits. The front end's
-verdict in that run is SIGNOFF OPEN. DRC, LVS, extraction and every row pass, and the faults
-check catches nine of its ten planted faults. The miss is `rb_segment_shorted_supply`, a
+verdict in that run is SIGNOFF OPEN. DRC, LVS, extraction and every row but
+heater_resistance pass, and the faults check catches nine of its ten planted faults. Every
+other row gives the same figures as at commit 4ed10a6, which the plots below were drawn
+from. The fault that is missed is `rb_segment_shorted_supply`, a
 shorted Rb segment that raises the supply current from 9.36 to 12.42 µA at ff, 125 °C,
 1.8 V, still under the 25 µA row, as finding DR-4 of the design review record expects. It
 stands in `signoff/pending`, and the unit-current row catches the same short at 0.913 µA
@@ -261,7 +270,7 @@ higher. Rb in the bench follows R(25 °C) (1 + tc1 ΔT + tc2 ΔT²) at all 34 te
 In normal operation you leave H1 and H2 open. For the second calibration point you heat the
 core with pulses of 0.2 A for at most 0.5 s, as the paper does.
 
-### Resistance on silicon and as extracted
+### Resistance at 27 °C, on silicon and as extracted
 
 Magic extracts the strip's centre line as its length, so it counts each of the 15 bends as
 one square and the U-turn as two. The metal carries current like 0.559 squares at a bend and
@@ -278,10 +287,35 @@ silicon at 27 °C another 0.95 % lower, so both readings are given.
 | ff | 14.715 Ω | 13.911 Ω | 13.779 Ω |
 | least margin to 13.6 to 20.4 Ω | 0.268 Ω (1.32 %) at ss | 0.311 Ω (2.29 %) at ff | 0.179 Ω (1.32 %) at ff |
 
-The extracted column is row `heater_resistance` of `make signoff` at commit 4ed10a6. The
-silicon columns are `make heater-field` at commit aa264fa, which builds the same heater.
-The solve gives 132.318 squares from grids of 0.25, 0.125 and 0.0625 µm, extrapolated at
+The extracted column is row `heater_resistance` at 27 °C of `make signoff` at commit
+3ac50a7. The silicon columns are `make heater-field` at commit aa264fa, which builds the
+same heater. The solve gives 132.318 squares from grids of 0.25, 0.125 and 0.0625 µm, extrapolated at
 order 1.25.
+
+### Resistance over temperature
+
+The row holds the extracted heater at −40, 27 and 125 °C. It misses at three of the nine
+points, over the upper limit at tt and ss at 125 °C and under the lower limit at ff at
+−40 °C.
+
+| corner | −40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | 13.672 Ω | 17.417 Ω | 22.691 Ω, misses |
+| ss | 15.802 Ω | 20.132 Ω | 26.227 Ω, misses |
+| ff | 11.551 Ω, misses | 14.715 Ω | 19.171 Ω |
+
+The values are row `heater_resistance` of `make signoff` at commit 3ac50a7. The crossing
+corners ff_res_high and ss_res_low read as ss and ff, because they take the same resistor
+corner. Each value is the card's value at 27 °C times 1 + tc1 ΔT + tc2 ΔT², which is 0.785
+at −40 °C and 1.303 at 125 °C, so the heater's R(125 °C)/R(−40 °C) is 1.66 at every
+corner. The row allows 20.4/13.6 = 1.5 at one corner, so no length of metal-2 strip holds
+it at both temperatures, even at tt.
+
+On silicon the heater reads 5.47 % under its extraction at every temperature, the field
+solve's 132.318 squares against Magic's 139.968. Worked out by hand from those squares and
+the card, silicon reads 12.92 Ω at tt, −40 °C (12.76 Ω with the card's tref read
+literally), so on silicon the row misses at tt, −40 °C as well. The lowest silicon value is
+10.78 Ω at ff, −40 °C with tref read literally, and the highest 24.79 Ω at ss, 125 °C.
 
 ### Pulse rating
 

@@ -347,6 +347,22 @@ values are the field solve of the drawn strip (`intratherm.analysis.field`, whic
 from 0.559 and 0.995 squares per bend and U-turn, gives 132.323 squares. The datasheet
 gives the margins, the layout and the pulse rating.
 
+### Over temperature
+
+The row holds the heater at −40 and 125 °C as well, and no metal-2 strip meets it there. The
+card's temperature factor is the same at every corner and does not depend on the strip's
+shape, so every strip keeps the ratio R(125 °C)/R(−40 °C) that the datasheet gives, wider
+than the 1.5 that the row allows. With the corners added, the highest value, at ss and
+125 °C, is 2.27 times the lowest, at ff and −40 °C. A strip whose length sets both equally
+far outside misses each limit by a factor of 1.23, and at that length silicon at ff falls
+under 13.6 Ω at 27 °C. The heater therefore keeps the length that holds the row at 27 °C
+on both counts.
+
+Every other resistor card of the kit also rises with temperature, except res_xhigh_po,
+whose negative coefficient ngspice drops. A res_xhigh_po section in series that cancels
+the metal's coefficient carries more than half of the resistance and so more than half of
+the pulse power, and the heater would then no longer be a metal heater.
+
 ## Simulator notes
 
 - The `stb` and `loop` benches solve their operating point by source stepping
