@@ -32,7 +32,7 @@ MODELS = "sky130A/libs.tech/combined/continuous/models_resistors.spice"
 SKEW_OF_CARD = {"tt": "nom", "ss": "high", "ff": "low"}
 ROW_CORNERS = ("tt", "ss", "ff")
 ROW_TEMPS = (-40, 27, 125)
-ROOM = 27
+ROOM = heater.ROOM
 HOT_AND_COLD = ROOT / "tests/cases/heater_hot_cold.csv"
 
 # Strip and zone, in um

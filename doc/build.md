@@ -62,6 +62,10 @@ two change only the plots' captions, one post's structure and three tests. Both 
 the 60 minutes. A machine with only two cores was not tried, and it may differ in memory
 bandwidth and cache. The `make test` times are pytest's own.
 
+From commit 3ac50a7 the heater row runs at −40, 27 and 125 °C, 15 runs where it had 5. A
+whole `.ci/run` at commit 11b7577 on eight cores took 666 s (spec 146 s, faults 245 s, 630
+tests passed and 4 expected failures). The two-core time was not measured again.
+
 The same two-core run at commit 37bbc06 took 1777 s (spec 816 s, faults 619 s) with fifteen
 fewer runs in the spec check and one fault fewer. Why the earlier run was slower is not
 known. While the two-core run of a03c4bb ran, other simulations ran on the remaining six

@@ -349,14 +349,17 @@ gives the margins, the layout and the pulse rating.
 
 ### Over temperature
 
-The row holds the heater at −40 and 125 °C as well, and no metal-2 strip meets it there. The
-card's temperature factor is the same at every corner and does not depend on the strip's
-shape, so every strip keeps the ratio R(125 °C)/R(−40 °C) that the datasheet gives, wider
+The row also applies at −40 and 125 °C, and no metal-2 strip meets it there. The card's
+temperature factor is the same at every corner and does not depend on the strip's shape,
+so every strip keeps the ratio R(125 °C)/R(−40 °C) that the datasheet gives, wider
 than the 1.5 that the row allows. With the corners added, the highest value, at ss and
 125 °C, is 2.27 times the lowest, at ff and −40 °C. A strip whose length sets both equally
-far outside misses each limit by a factor of 1.23, and at that length silicon at ff falls
-under 13.6 Ω at 27 °C. The heater therefore keeps the length that holds the row at 27 °C
-on both counts.
+far outside misses each limit by a factor of 1.23, and at that length silicon at ff reads
+13.19 Ω at 27 °C with the card's tref read literally, under 13.6 Ω. The heater therefore
+keeps the length that holds the row at 27 °C on both counts. The ratios are those of row
+`heater_resistance` in `make signoff` at commit 3ac50a7, which
+`test_no_strip_length_holds_the_row_hot_and_cold` holds to the card, and the silicon value
+is worked out by hand from the field solve above.
 
 Every other resistor card of the kit also rises with temperature, except res_xhigh_po,
 whose negative coefficient ngspice drops. A res_xhigh_po section in series that cancels
