@@ -39,11 +39,8 @@ and the heater's pulse rating under "Heater".
 ## Specification
 
 Every binding row is met except heater_resistance. That row holds at 27 °C at every corner
-and misses at −40 and 125 °C, at tt and ss when hot and at ff when cold. Metal 2's
-temperature coefficient spreads the heater's resistance over −40 to 125 °C by more than the
-row allows, so no metal-2 heater meets it there (*Sizing study of the front end*, Heater).
-The row stands in `signoff/pending`, and the section "Heater" gives its value at every
-point.
+and misses at −40 and 125 °C, at tt and ss when hot and at ff when cold. The row stands in
+`signoff/pending`, and the section "Heater" gives its value at every point and the reason.
 
 The table gives each row's least, nominal and greatest value over
 the corners, supplies and temperatures that the row names, its margin to the nearer limit,
@@ -80,8 +77,8 @@ All figures of the table come from `make signoff` at commit 3ac50a7 and were rea
 runs by `make figures`. The margins are worked out by hand from the limits. The front end's
 verdict in that run is SIGNOFF OPEN. DRC, LVS, extraction and every row but
 heater_resistance pass, and the faults check catches nine of its ten planted faults. Every
-other row gives the same figures as at commit 4ed10a6, which the plots below were drawn
-from. The fault that is missed is `rb_segment_shorted_supply`, a
+other row gives the same figures as at commit 4ed10a6, to the digits the table prints, and
+the plots below were drawn from that earlier run. The fault that is missed is `rb_segment_shorted_supply`, a
 shorted Rb segment that raises the supply current from 9.36 to 12.42 µA at ff, 125 °C,
 1.8 V, still under the 25 µA row, as finding DR-4 of the design review record expects. It
 stands in `signoff/pending`, and the unit-current row catches the same short at 0.913 µA
@@ -289,8 +286,8 @@ silicon at 27 °C another 0.95 % lower, so both readings are given.
 
 The extracted column is row `heater_resistance` at 27 °C of `make signoff` at commit
 3ac50a7. The silicon columns are `make heater-field` at commit aa264fa, which builds the
-same heater. The solve gives 132.318 squares from grids of 0.25, 0.125 and 0.0625 µm, extrapolated at
-order 1.25.
+same heater. The solve gives 132.318 squares from grids of 0.25, 0.125 and 0.0625 µm,
+extrapolated at order 1.25.
 
 ### Resistance over temperature
 
@@ -309,7 +306,7 @@ corners ff_res_high and ss_res_low read as ss and ff, because they take the same
 corner. Each value is the card's value at 27 °C times 1 + tc1 ΔT + tc2 ΔT², which is 0.785
 at −40 °C and 1.303 at 125 °C, so the heater's R(125 °C)/R(−40 °C) is 1.66 at every
 corner. The row allows 20.4/13.6 = 1.5 at one corner, so no length of metal-2 strip holds
-it at both temperatures, even at tt.
+it at both temperatures, even at tt (*Sizing study of the front end*, Heater).
 
 On silicon the heater reads 5.47 % under its extraction at every temperature, the field
 solve's 132.318 squares against Magic's 139.968. Worked out by hand from those squares and

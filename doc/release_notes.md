@@ -3,12 +3,12 @@
 ## Release 1: the front end
 
 Release 1 holds the analog front end of the temperature sensor. It contains the layout
-primitives, the nine cells and the top cell `frontend`, their benches, and the sign-off
+primitives, the eight leaf cells and the top cell `frontend`, their benches, and the sign-off
 configuration `signoff/frontend.toml`. The DEM sequencer, the calibration arithmetic and
 the trim-word SRAM belong to later releases and are not in it.
 
 `make signoff` ends with SIGNOFF OPEN for the front end at commit 3ac50a7. DRC, LVS and
-extraction are clean on every cell and on the top cell, and 15 of the 16 specification
+extraction are clean on every leaf cell and on the top cell, and 15 of the 16 specification
 rows are met at every corner and under mismatch. The datasheet gives every figure.
 
 ### Out of reach: heater_resistance at −40 and 125 °C

@@ -574,9 +574,3 @@ on the extracted heater (`holds`) or misses it (`misses`). `test_heater.py` runs
 bench at those points and holds each case to the row. A case marked `misses` is an expected
 failure, and a strict one, so a heater that comes back inside the row fails the suite until
 the line is changed.
-
-| corner | −40 °C | 125 °C |
-|---|---|---|
-| tt | holds | misses |
-| ss | holds | misses |
-| ff | misses | holds |
